@@ -1,0 +1,39 @@
+* basil startup: six rail orders at 1 us ramps, one mismatch sample a run
+.include orders.sp
+
+.control
+set num_threads=1
+set state_good = 1
+alterparam ramp=1e-6
+alterparam hold=2e-6
+foreach rail_order 1 2 3 4 5 6
+  alterparam order=$rail_order
+  reset
+  save out @m.xdut.xhigh.xpair.xcasc.msky130_fd_pr__pfet_g5v0d10v5[id]
+  + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
+  + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let stop_time = valid_time + 3e-6
+  tran 1n $&stop_time 0 5n
+
+  * every leg off until all rails are valid
+  let legs = abs(@m.xdut.xhigh.xpair.xcasc.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let other_leg = abs(@m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let legs = (legs + other_leg + abs(legs - other_leg)) / 2
+  let other_leg = abs(@m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id])
+  let legs = (legs + other_leg + abs(legs - other_leg)) / 2
+  let leg_run = vecmax(legs * (time < valid_time))
+
+  * then the output settles to vmid within 2 us
+  let outside = abs(v(out) - vmid_final) > 0.05 * vmid_final
+  let last_outside = vecmax(outside * (time >= valid_time) * time)
+  let good = (leg_run < 10e-6) * (last_outside < valid_time + 2e-6)
+  echo "order $rail_order: leg $&leg_run A, last outside $&last_outside s, valid $&valid_time s, good $&good"
+  if good < 0.5
+    set state_good = 0
+  end
+  destroy $curplot
+end
+let state_ok = $state_good
+print state_ok
+.endc
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it, each hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. They worked by reading and hand calculation, and nothing was simulated at that stage. A second reading of the plan against the specification added DR-12 to DR-15. Each finding below is fixed in the design or listed as open, and names the bench, figure or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The bootstrap, sized at ten times the switch gate charge and refreshed only while OUT is down, also feeds two set flips, one reset flip, a second gate charge and its own bottom-plate capacitance, so BST - S falls to 1 to 2 V at the up-to-mid turn-on and that edge stalls.
+     - serious
+     - MIM bootstrap sized for the whole refill interval, a smaller shifter for the mid latch, refresh through a MOS switch.
+     - tx, min_bootstrap_v (3.3 V or more at the slow corners)
+   * - DR-2
+     - With the deep n-well on VMID, the up-to-mid current through MB lifts S above VMID and forward-biases the p-well into the deep n-well; on mid to down the n+, p-well, deep n-well NPN passes current from VMID into the pull-down.
+     - serious
+     - Deep n-well on S, so each junction is a diode beside a channel conducting the same way, and the OUT-gated follower near 1.5 times MA.
+     - tx, peak_s_vmid_v and peak_s_out_v
+   * - DR-3
+     - A 10 to 90 % edge of a leg that starts in saturation takes 3.3 to 4 RC, so the RC-sized legs give about 36 ns; the ss corner at 70 C, not at 0 C, is the slowest for the 5 V devices.
+     - serious
+     - Legs sized for 5 mA at 4.5 V of drive at ss, 70 C, VHI 9.0 V, and the slow_hot corner added.
+     - tx, edge_ns and swing_v at slow_hot
+   * - DR-4
+     - VMID before VHI conducts milliamperes from VMID into VHI through the high-side p-well and n-well junctions.
+     - serious
+     - Every high-side n-well and deep n-well on WELL, the higher of VHI and VMID; FLOOR joined to VMID through a switch with opposed body diodes, open until release.
+     - powerup, shoot_ua in the orders with VMID before VHI, from sources that sink
+   * - DR-5
+     - With VHI alone, nothing holds the latches, the pull-up can turn on into the load and the mid switch can short VHI to the VMID pin, while 5 V oxides see up to 9 V.
+     - serious
+     - A diode-connected stack holds FLOOR within 5.5 V of VHI before release, and the pull-up hold runs from VHI and FLOOR. The mid switch cannot turn on without VMID because its bootstrap is charged only from VMID or, after release, from VHI.
+     - powerup, leg_ua; startup, state_ok over all six orders
+   * - DR-6
+     - A detector powered from VMID keeps reporting VHI valid after VHI drops and returns, so the pull-up latch wakes unheld.
+     - serious
+     - The VMID and VHI detectors are powered from the rails they watch, with a retention voltage above that of the latches.
+     - brownout bench, not built yet (listed as pending)
+   * - DR-7
+     - A runt command sets the pull-up latch without a full reset pulse, and the next mid command shorts VHI to VMID until the next up edge.
+     - moderate
+     - Pulses always run to full width, a reset during a set follows it, and every rising command resets the other legs before it sets its own.
+     - runt bench, not built yet (listed as pending)
+   * - DR-8
+     - Subtracting the load's share by command reads the energy about 9 pJ low, because the old leg still feeds the load during the path delay.
+     - moderate
+     - The load current is attributed to the leg that carries the largest current, none while all carry under 10 uA.
+     - tx, energy_pj; tests of the energy split with known leg delays in both orders
+   * - DR-9
+     - Counting the receive time at 100 MHz draws 15 to 20 uA from VDD, far above the quiescent row.
+     - moderate
+     - The quiescent row covers the pulser's transistor blocks; the sequencer stops its clock tree outside the receive counter and its receive current is printed beside the row.
+     - flow power figure, not built yet (listed as pending)
+   * - DR-10
+     - Eighteen runs of several milliseconds at a 10 ns step take CI past 30 minutes.
+     - moderate
+     - A maximum step of 1 us through the 1 ms ramps, and only the nodes that the figures need are saved.
+     - the duration that each CI run prints
+   * - DR-11
+     - The pull-down's on path has no shifter, so at the fast corner it trails the mid switch's turn-off by only 0.2 to 0.6 ns.
+     - moderate
+     - The pull-down's on delay is lengthened by about the shifter's delay.
+     - tx, crowbar_pc
+   * - DR-12
+     - VHI at 10 V with VMID held at 0 V: a WELL selector PMOS gated by VMID sees 10 V gate to source, and the pull-up PMOS, held off at VHI with its cascode gate at 0 V, sees about 9 V gate to drain.
+     - serious
+     - The VHI-side selector PMOS and the pull-up cascode are gated from FLOOR, which equals VMID after release and stays within 5.5 V of VHI before it.
+     - soa bench, not built yet (listed as pending)
+   * - DR-13
+     - VDD and VHI up, VMID ramping last over 1 ms: the VMID detector releases at 3.5 V while VHI - VMID is 6.5 V, so FLOOR joins VMID and the high-side latch sees more than 5.5 V for 0.2 ms; a VMID collapse is worse.
+     - serious
+     - The FLOOR switch closes only while VHI - VMID is also below a limit between 5.0 and 5.5 V, and reopens with the stack restored above it.
+     - soa and brownout benches, not built yet (listed as pending)
+   * - DR-14
+     - Summing all rail currents less the load cancels leakage from VHI into VMID, so the high-side latch, shifter and pull-up could leak any amount unseen.
+     - moderate
+     - iq_ua subtracts the load current from VMID's current and then adds only the currents that rails deliver.
+     - rx, iq_ua; test of the quiescent sum
+   * - DR-15
+     - The detector's wake-up state is set by charge only while its capacitor current exceeds the device currents; at 1 ms ramps that is 5 nA, so mismatch can decide the state, yet the mismatch samples run only at 1 us.
+     - moderate
+     - The 50 samples are to run at 1 ms ramps as well.
+     - startup at 1 ms ramps, not built yet (listed as pending)
