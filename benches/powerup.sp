@@ -16,7 +16,7 @@ foreach ramp_time 1e-6 1e-3
     + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
     + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
     let stop_time = valid_time + 4e-6
-    if $ramp_time > 1e-5
+    if $ramp_time gt 1e-5
       tran 10n $&stop_time 0 1u
     else
       tran 1n $&stop_time 0 5n
@@ -28,7 +28,7 @@ foreach ramp_time 1e-6 1e-3
     let legs = (legs + other_leg + abs(legs - other_leg)) / 2
     let other_leg = abs(@m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id])
     let legs = (legs + other_leg + abs(legs - other_leg)) / 2
-    let leg_run = vecmax(legs * (time < valid_time))
+    let leg_run = vecmax(legs * (time lt valid_time))
 
     * rail-to-rail current over the last microsecond of each hold, load excluded
     let shoot_run = 0
@@ -45,8 +45,8 @@ foreach ramp_time 1e-6 1e-3
     end
 
     * output within 5 % of vmid once all rails are valid
-    let outside = abs(v(out) - vmid_final) > 0.05 * vmid_final
-    let last_outside = vecmax(outside * (time >= valid_time) * time)
+    let outside = abs(v(out) - vmid_final) gt 0.05 * vmid_final
+    let last_outside = vecmax(outside * (time ge valid_time) * time)
     let settle_run = (last_outside - valid_time + abs(last_outside - valid_time)) / 2
 
     echo "order $rail_order, ramp $ramp_time s: leg $&leg_run A, rails $&shoot_run A, settle $&settle_run s"

@@ -21,14 +21,14 @@ foreach rail_order 1 2 3 4 5 6
   let legs = (legs + other_leg + abs(legs - other_leg)) / 2
   let other_leg = abs(@m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id])
   let legs = (legs + other_leg + abs(legs - other_leg)) / 2
-  let leg_run = vecmax(legs * (time < valid_time))
+  let leg_run = vecmax(legs * (time lt valid_time))
 
   * then the output settles to vmid within 2 us
-  let outside = abs(v(out) - vmid_final) > 0.05 * vmid_final
-  let last_outside = vecmax(outside * (time >= valid_time) * time)
-  let good = (leg_run < 10e-6) * (last_outside < valid_time + 2e-6)
+  let outside = abs(v(out) - vmid_final) gt 0.05 * vmid_final
+  let last_outside = vecmax(outside * (time ge valid_time) * time)
+  let good = (leg_run lt 10e-6) * (last_outside lt valid_time + 2e-6)
   echo "order $rail_order: leg $&leg_run A, last outside $&last_outside s, valid $&valid_time s, good $&good"
-  if good < 0.5
+  if good lt 0.5
     set state_good = 0
   end
   destroy $curplot

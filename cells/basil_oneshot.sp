@@ -110,11 +110,12 @@ xrstn rst rgrant_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=
 xrstp rst rgrant_b vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * set width timer
-* the restore waits for the request latch to clear, so done can never be a runt that leaves the latch half set
+* the restore waits for the request latch to clear, and at l=4 it holds done for about 2 ns more,
+* so a done pulse can never leave the request latch half cleared
 * same starved stage as the break-before-make delay
 xstimern stimer set stimer_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstimerstarve stimer_s vmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstimerp stimer sreq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstimerp stimer sreq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2.3 x 2.3 um, about 12 fF with the next gate: 3 ns of pulse at tt
 xstimercap stimer vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 * tap stage size
@@ -129,7 +130,7 @@ xsdonep sdone_b stimer2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0
 * same starved stage as the break-before-make delay
 xrtimern rtimer rst rtimer_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtimerstarve rtimer_s vmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrtimerp rtimer rreq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrtimerp rtimer rreq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2.3 x 2.3 um, about 12 fF with the next gate: 3 ns of pulse at tt
 xrtimercap rtimer vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 * tap stage size

@@ -6,6 +6,7 @@ import numpy as np
 from .waveform import WaveformError, average, crossing, integral, value_at
 
 LEVELS = ("down", "mid", "up")
+VDD_VALID = 1.0
 LEG_OFF = 10e-6
 SETTLE_WINDOW = 2e-9
 
@@ -19,7 +20,8 @@ class Segment:
 
 def segments(data):
     """Split the record into commanded levels, from the three one-hot commands at VDD/2."""
-    high = {level: data[level] > 0.5 * data["vdd"] for level in LEVELS}
+    powered = data["vdd"] > VDD_VALID
+    high = {level: powered & (data[level] > 0.5 * data["vdd"]) for level in LEVELS}
     state = np.full(len(data["time"]), "none", dtype=object)
     for level in LEVELS:
         others = [high[other] for other in LEVELS if other != level]

@@ -93,3 +93,13 @@ def test_a_flat_output_gives_no_edge_but_still_fails_the_levels():
     values, errors = transmit.figures(data)
     assert "edge_ns" not in values and any(error.startswith("edge_ns") for error in errors)
     assert values["levels_ok"] == 0
+
+
+def test_commands_count_only_while_vdd_is_up():
+    data = record(BURST, ramps=[10e-9])
+    unpowered = data["time"] < 50e-9
+    data["vdd"][unpowered] = 0.0
+    for level in ("up", "mid", "down"):
+        data[level][unpowered] = 1e-9 if level == "up" else 0.0
+    assert transmit.burst(data)[0].level == "mid"
+    assert transmit.figures(data)[0]["levels_ok"] == 1
