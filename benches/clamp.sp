@@ -1,5 +1,6 @@
 * basil clamp: holds through a rail order with vhi first, then release
 .param ramp=1e-6 lead=0.1e-6 hold=3e-6
+.option trtol=1
 .param start_vhi={lead}
 .param start_vdd={lead+ramp+hold}
 .param start_vmid={lead+2*(ramp+hold)}

@@ -4,11 +4,14 @@
 .include ../cells/basil_highside.sp
 
 .param order=1 ramp=1e-6 hold=3e-6 lead=0.1e-6
+
+* the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
+.option trtol=1
 .param pos_vdd={order<=2 ? 0 : order==3 ? 1 : order==4 ? 2 : order==5 ? 1 : 2}
 .param pos_vmid={order==1 ? 1 : order==2 ? 2 : order<=4 ? 0 : order==5 ? 2 : 1}
 .param pos_vhi={order==1 ? 2 : order==2 ? 1 : order==3 ? 2 : order==4 ? 1 : 0}
 .param slot={ramp+hold}
-.param valid={lead+2*slot+ramp}
+.param ramps_done={lead+2*slot+ramp}
 
 * rails from sources that sink as well as source
 vvdd vdd_src 0 pwl(0 0 {lead+pos_vdd*slot} 0 {lead+pos_vdd*slot+ramp} {vdd})
@@ -31,5 +34,5 @@ cload load 0 15p
 
 .csparam lead_time={lead}
 .csparam slot_time={slot}
-.csparam valid_time={valid}
+.csparam ramps_done={ramps_done}
 .csparam vmid_final={vmid}

@@ -11,16 +11,20 @@ foreach ramp_time 1e-6 1e-3
   foreach rail_order 1 2 3 4 5 6
     alterparam order=$rail_order
     reset
-    save out vvdd#branch vvmid#branch vvhi#branch vload#branch
+    save out vdd vmid vhi vvdd#branch vvmid#branch vvhi#branch vload#branch
     + @m.xdut.xhigh.xpair.xcasc.msky130_fd_pr__pfet_g5v0d10v5[id]
     + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
     + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
-    let stop_time = valid_time + 4e-6
+    let stop_time = lead_time + 3 * slot_time + 1e-6
     if $ramp_time gt 1e-5
       tran 10n $&stop_time 0 1u
     else
       tran 1n $&stop_time 0 5n
     end
+
+    * rails valid as the detectors define it: vdd 1.2 V, vmid 3.5 V, vhi - vmid 3.5 V
+    let rails_valid = (v(vdd) gt 1.2) * (v(vmid) gt 3.5) * ((v(vhi) - v(vmid)) gt 3.5)
+    let valid_time = vecmin(time + (1 - rails_valid))
 
     * largest leg current before all rails are valid
     let legs = abs(@m.xdut.xhigh.xpair.xcasc.msky130_fd_pr__pfet_g5v0d10v5[id])

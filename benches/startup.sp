@@ -9,11 +9,15 @@ alterparam hold=2e-6
 foreach rail_order 1 2 3 4 5 6
   alterparam order=$rail_order
   reset
-  save out @m.xdut.xhigh.xpair.xcasc.msky130_fd_pr__pfet_g5v0d10v5[id]
+  save out vdd vmid vhi @m.xdut.xhigh.xpair.xcasc.msky130_fd_pr__pfet_g5v0d10v5[id]
   + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
   + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
-  let stop_time = valid_time + 3e-6
+  let stop_time = lead_time + 3 * slot_time + 1e-6
   tran 1n $&stop_time 0 5n
+
+  * rails valid as the detectors define it: vdd 1.2 V, vmid 3.5 V, vhi - vmid 3.5 V
+  let rails_valid = (v(vdd) gt 1.2) * (v(vmid) gt 3.5) * ((v(vhi) - v(vmid)) gt 3.5)
+  let valid_time = vecmin(time + (1 - rails_valid))
 
   * every leg off until all rails are valid
   let legs = abs(@m.xdut.xhigh.xpair.xcasc.msky130_fd_pr__pfet_g5v0d10v5[id])
