@@ -1,8 +1,8 @@
 CONFIG := signoff/basil.toml
 CORNER := tt
-BENCHES := tx rx powerup startup
+BENCHES := tx rx powerup startup clamp
 
-.PHONY: setup test signoff $(BENCHES)
+.PHONY: setup test signoff plots $(BENCHES)
 
 setup:
 	python3 -m pip install --quiet -r requirements.txt
@@ -15,3 +15,6 @@ $(BENCHES):
 
 signoff:
 	signoff run $(CONFIG)
+
+plots: tx
+	PYTHONPATH=. python3 doc/plots/make_plots.py --corner $(CORNER)

@@ -1,14 +1,14 @@
-* basil clamp: holds through a rail order with vhi first, then release
+* basil clamp: holds through a rail order with vhi first and vdd last, then release
 .param ramp=1e-6 lead=0.1e-6 hold=3e-6
 .option trtol=1
 .param start_vhi={lead}
-.param start_vdd={lead+ramp+hold}
-.param start_vmid={lead+2*(ramp+hold)}
+.param start_vmid={lead+ramp+hold}
+.param start_vdd={lead+2*(ramp+hold)}
 
 * rails that sink as well as source
 vvhi vhi_src 0 pwl(0 0 {start_vhi} 0 {start_vhi+ramp} {vhi})
-vvdd vdd_src 0 pwl(0 0 {start_vdd} 0 {start_vdd+ramp} {vdd})
 vvmid vmid_src 0 pwl(0 0 {start_vmid} 0 {start_vmid+ramp} {vmid})
+vvdd vdd_src 0 pwl(0 0 {start_vdd} 0 {start_vdd+ramp} {vdd})
 rvhi vhi_src vhi 1
 rvdd vdd_src vdd 1
 rvmid vmid_src vmid 1
@@ -31,16 +31,16 @@ xreln3 gated3 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * n-wells of the pull-up pair and the shifter, estimate
 cwell well 0 2p
 
-.csparam held_until={start_vmid+0.5*ramp}
-.csparam settled_at={start_vmid+ramp+2e-6}
-.csparam stop_time={start_vmid+ramp+3e-6}
+.csparam held_until={start_vdd+0.5*ramp}
+.csparam settled_at={start_vdd+ramp+2e-6}
+.csparam stop_time={start_vdd+ramp+3e-6}
 
 .control
 set num_threads=1
 save hold_hi_b hold_lo rel floor vhi vmid
 tran 1n $&stop_time 0 5n
 
-* holds on while vmid is still below half its final value
+* holds on while vdd is still below half its final value
 let early = time lt held_until
 let high_released = vecmax(((v(hold_hi_b) - v(floor)) gt 1) * early)
 let low_released = vecmax((v(rel) gt 1) * early) + vecmax((v(hold_lo) lt v(vmid) - 1) * early * (v(vmid) gt 1.5))

@@ -17,7 +17,7 @@ foreach ramp_time 1e-6 1e-3
     + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
     let stop_time = lead_time + 3 * slot_time + 1e-6
     if $ramp_time gt 1e-5
-      tran 10n $&stop_time 0 1u
+      tran 10n $&stop_time 0 0.5u
     else
       tran 1n $&stop_time 0 5n
     end
@@ -48,8 +48,8 @@ foreach ramp_time 1e-6 1e-3
       let shoot_run = (shoot_run + rail_sum + abs(shoot_run - rail_sum)) / 2
     end
 
-    * output within 5 % of vmid once all rails are valid
-    let outside = abs(v(out) - vmid_final) gt 0.05 * vmid_final
+    * output within 5 % of the mid rail once all rails are valid
+    let outside = abs(v(out) - v(vmid)) gt 0.05 * v(vmid)
     let last_outside = vecmax(outside * (time ge valid_time) * time)
     let settle_run = (last_outside - valid_time + abs(last_outside - valid_time)) / 2
 

@@ -28,7 +28,7 @@ foreach rail_order 1 2 3 4 5 6
   let leg_run = vecmax(legs * (time lt valid_time))
 
   * then the output settles to vmid within 2 us
-  let outside = abs(v(out) - vmid_final) gt 0.05 * vmid_final
+  let outside = abs(v(out) - v(vmid)) gt 0.05 * v(vmid)
   let last_outside = vecmax(outside * (time ge valid_time) * time)
   let good = (leg_run lt 10e-6) * (last_outside lt valid_time + 2e-6)
   echo "order $rail_order: leg $&leg_run A, last outside $&last_outside s, valid $&valid_time s, good $&good"

@@ -5,10 +5,6 @@ import sys
 from . import supply, transmit
 from .waveform import WaveformError, load
 
-TRANSMIT = ["out", "vhi", "vmid", "vdd", "ivhi", "ivmid", "ivdd", "ipu", "imid", "ipd", "iload",
-            "up", "mid", "down", "bst", "s"]
-
-
 def main():
     parser = argparse.ArgumentParser(prog="figures")
     parser.add_argument("bench", choices=["tx", "rx"])
@@ -20,7 +16,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         if arguments.bench == "tx":
-            data = load(arguments.file or os.path.join(folder, "tx.txt"), TRANSMIT, arguments.stop)
+            data = load(arguments.file or os.path.join(folder, "tx.txt"), transmit.COLUMNS, arguments.stop)
             values, errors = transmit.figures(data)
         else:
             data = load(arguments.file or os.path.join(folder, "rx.txt"), supply.RECEIVE, arguments.stop)

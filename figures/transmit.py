@@ -5,6 +5,8 @@ import numpy as np
 
 from .waveform import WaveformError, average, crossing, integral, value_at
 
+COLUMNS = ["out", "vhi", "vmid", "vdd", "ivhi", "ivmid", "ivdd", "ipu", "imid", "ipd", "iload",
+           "up", "mid", "down", "bst", "s"]
 LEVELS = ("down", "mid", "up")
 VDD_VALID = 1.0
 LEG_OFF = 10e-6
