@@ -16,8 +16,9 @@ foreach ramp_time 1e-6 1e-3
     + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
     + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
     let stop_time = lead_time + 3 * slot_time + 1e-6
+    * at a 1 us step the latches can jump state within one long step, so 0.2 us
     if $ramp_time gt 1e-5
-      tran 10n $&stop_time 0 0.5u
+      tran 10n $&stop_time 0 0.2u
     else
       tran 1n $&stop_time 0 5n
     end
