@@ -15,8 +15,8 @@ foreach rail_order 1 2 3 4 5 6
   let stop_time = lead_time + 3 * slot_time + 1e-6
   tran 1n $&stop_time 0 5n
 
-  * rails valid as the detectors define it: vdd 1.2 V, vmid 3.5 V, vhi - vmid 3.5 V
-  let rails_valid = (v(vdd) gt 1.2) * (v(vmid) gt 3.5) * ((v(vhi) - v(vmid)) gt 3.5)
+  * rails valid as the detectors define it: vdd 1.2 V, vmid 3.5 V, vhi - vmid between 3.5 V and 5.5 V
+  let rails_valid = (v(vdd) gt 1.2) * (v(vmid) gt 3.5) * ((v(vhi) - v(vmid)) gt 3.5) * ((v(vhi) - v(vmid)) lt 5.5)
   let valid_time = vecmin(time + (1 - rails_valid))
 
   * every leg off until all rails are valid

@@ -60,7 +60,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - DR-10
      - Eighteen runs of several milliseconds at a 10 ns step take CI past 30 minutes.
      - moderate
-     - A maximum step of 1 us through the 1 ms ramps, and only the nodes that the figures need are saved.
+     - A maximum step of 0.2 us through the 1 ms ramps (at 1 us a latch could jump state within one step), a tight truncation-error bound, and only the nodes that the figures need are saved.
      - the duration that each CI run prints
    * - DR-11
      - The pull-down's on path has no shifter, so at the fast corner it trails the mid switch's turn-off by only 0.2 to 0.6 ns.
