@@ -15,15 +15,32 @@ BASIL drives one CMUT element between ground, VMID and VHI. Three one-hot comman
 
 ## Operation
 
-A command edge reaches the output in about 6 ns at tt (command to gate, shifter helper's block bench). The legs are sized for 5 mA with 4.5 V of drive at ss, 70 C, which is their slowest case, so every edge between adjacent levels is set by the 15 pF load and stays well inside 20 ns. The mid switch is two NMOS in series on a common source S, in a deep n-well on S, with a 4 pF MIM bootstrap that is refreshed from VMID whenever OUT is at ground and topped up from VHI after release.
+The legs are sized for 5 mA with 4.5 V of drive at ss, 70 C, which is their slowest case, so every edge between adjacent levels is set by the 15 pF load and stays well inside 20 ns. The mid switch is two NMOS in series on a common source S, in a deep n-well on S, with a 4 pF MIM bootstrap that is refreshed from VMID whenever OUT is at ground and topped up from VHI after release.
 
 At power-up the clamp holds the pull-up gate at VHI, the mid-switch gate at S, the pull-down gate at VSS and every translator output low. It releases the high side once VDD, VMID and VHI - VMID have passed their detector levels (about 1.4 V, 3.5 V and 3.5 V at tt) and VHI - VMID is below about 5.3 V, then the low side, so the mid command that the sequencer holds arrives as a fresh edge and the output settles to VMID.
 
 ## Figures
 
-Figures are from the schematic. Each names its run: `signoff run` is the whole sign-off of the commit that carries this file, and `make BENCH CORNER=...` is one bench at one corner.
+Figures are from the schematic, in the `signoff run signoff/basil.toml` that CI makes on this commit, and each row names its bench and corner.
 
-RESULTS_TABLE
+| row | limit | figure (schematic) | where | status |
+|---|---|---|---|---|
+| edge, 10-90 % between adjacent levels | 20 ns at most | 15.54 ns (12.93 ns at tt) | tx, slow_hot | met on the schematic; the extracted high-side leg is pending |
+| swing at VHI 9.0 V | 8.6 V at least | 8.84 V | tx, slow_hot | met |
+| energy per 5 MHz period, load excluded | 150 pJ at most | 93.7 pJ | tx, tt | met |
+| function at typical (every commanded level reached) | 1 | 1 | tx, tt | met |
+| function at every corner | 1 | 1 at all four corners | tx | met |
+| quiescent, receive, all rails | 0.5 uA at most | 21.6 uA | rx, fast | pending |
+| quiescent at typical (stretch) | 0.05 uA at most | 0.479 uA | rx, tt | printed, gates nothing |
+| shoot-through, six orders, 1 us and 1 ms ramps | 100 uA at most | 119.6 uA at fast (19.4 uA at tt) | powerup, fast, VMID last | pending |
+| legs off before all rails are valid | 10 uA at most | 6902 uA at tt, 1 ms ramps with VHI last (0.9 uA at 1 us ramps) | powerup, tt | pending |
+| output settled to VMID after all rails are valid | 2 us at most | 226 us at slow, 1 ms ramps with VMID last (0.2 us at tt, 1 us ramps) | powerup, slow | pending |
+| start-up state, 50 mismatch samples, six orders | 1 in every sample | 0: 16 of 50 samples fail at slow, 47 of 50 at fast | startup | pending |
+| clamp holds with VHI first, releases after VDD (project row) | 1 | 1 at all four corners | clamp | met |
+| model rise time against transistors | 15 % at most | not built | | pending |
+| sequencer bench, reset test, flow violations and slacks | as the limits file | not built | | pending |
+
+Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.06 V (4.33 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.788 V (0.765 V), crowbar charge per edge 0.229 pC (0.207 pC). The receive current at tt is 0.477 uA from VHI, almost all of it the clamp's over-voltage detector.
 
 ![one period of the burst at tt](plots/tx_tt.png)
 
@@ -31,4 +48,4 @@ The plot shows one steady 5 MHz period at tt from `make plots` (schematic): OUT 
 
 ## Known limits of this cut
 
-The over-voltage detector of the clamp leaks from VHI to VMID (0.47 uA at tt, about 21 uA at fast) and at the fast corner it never lets the clamp release, so the quiescent rows and every fast-corner function row are open. The BST-to-S clamp passes only nanoamperes at 5.5 V, and gate stress in the clamp reaches 5.75 to 6.1 V during 1 us ramps. The one-shots spend more than their energy budget. The high-side leg is not drawn, and the model, the sequencer and its flow are not built.
+The over-voltage detector of the clamp leaks from VHI to VMID (0.47 uA at tt, about 21 uA at fast) and at the fast corner it never lets the clamp release, so the quiescent rows and every fast-corner function row are open. The BST-to-S clamp passes only nanoamperes at 5.5 V, and gate stress in the clamp reaches 5.75 to 6.1 V during 1 us ramps. The one-shots take more than their share of the energy budget (about 35 pJ a period at tt in a one-shot block run that the project does not keep), although the energy row is met. The high-side leg is not drawn, and the model, the sequencer and its flow are not built.
