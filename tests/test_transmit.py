@@ -6,7 +6,7 @@ import pytest
 from figures import transmit
 from figures.waveform import WaveformError, crossing, integral
 
-from synthetic import QUARTER, VHI, VMID, record
+from synthetic import VHI, VMID, record
 
 BURST = ["up", "mid", "down", "mid"] * 3
 
