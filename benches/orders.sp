@@ -35,4 +35,3 @@ cload load 0 15p
 .csparam lead_time={lead}
 .csparam slot_time={slot}
 .csparam ramps_done={ramps_done}
-.csparam vmid_final={vmid}
