@@ -32,6 +32,14 @@ vload out load 0
 rload load 0 20k
 cload load 0 15p
 
+* only what the power-up figures read
+* each leg is probed at its switch, next to its rail: the cascodes are always on, and carry the charge of
+* their own inner node whenever out moves
+.save out vdd_src vmid_src vhi_src i(vvdd) i(vvmid) i(vvhi) i(vload)
++ @m.xdut.xhigh.xpair.xmain.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id]
+
 .csparam lead_time={lead}
 .csparam slot_time={slot}
 .csparam ramps_done={ramps_done}
