@@ -1,0 +1,102 @@
+* basil window: the clamp alone, each rail ramping last in turn, slow enough for the edges to be dc figures
+.param order=1 ramp=1e-3 lead=1e-6 fast_ramp=2e-6 settle=20e-6
+.param start_last={lead+fast_ramp+settle}
+.param stop={start_last+ramp+10e-6}
+
+* rails that sink as well as source, the last one ramping slowly
+.param start_vmid={order==1 ? start_last : lead} ramp_vmid={order==1 ? ramp : fast_ramp}
+.param start_vhi={order==2 ? start_last : lead} ramp_vhi={order==2 ? ramp : fast_ramp}
+.param start_vdd={order==3 ? start_last : lead} ramp_vdd={order==3 ? ramp : fast_ramp}
+vvhi vhi_src 0 pwl(0 0 {start_vhi} 0 {start_vhi+ramp_vhi} {vhi})
+vvmid vmid_src 0 pwl(0 0 {start_vmid} 0 {start_vmid+ramp_vmid} {vmid})
+vvdd vdd_src 0 pwl(0 0 {start_vdd} 0 {start_vdd+ramp_vdd} {vdd})
+rvhi vhi_src vhi 1
+rvmid vmid_src vmid 1
+rvdd vdd_src vdd 1
+
+xdut vdd vmid vhi 0 floor well hold_hi_b hold_hi hold_lo rel basil_clamp
+
+* next stages: shifter hold pmos, bootstrap trickle gate, leg holds, translator release gates
+xholdpu latch hold_hi_b vhi well sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+clatch latch floor 20f
+xtrickle boot hold_hi vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cboot boot 0 100f
+xholdmid 0 hold_lo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xholdpd 0 hold_lo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrelp1 gated1 rel vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreln1 gated1 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelp2 gated2 rel vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreln2 gated2 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrelp3 gated3 rel vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreln3 gated3 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* n-wells of the pull-up pair and the shifter, estimate
+cwell well 0 2p
+
+.option reltol=1e-5 abstol=1e-13
+
+.csparam start_last={start_last}
+.csparam stop_time={stop}
+
+.control
+set num_threads=1
+
+* vmid last: lower edge, and the holding currents with vmid absent
+alterparam order=1
+reset
+save hold_hi_b floor vhi vmid vdd vvhi#branch vvmid#branch vvdd#branch
+tran 0.5u $&stop_time 0 1u
+let window_start = start_last - 2e-6
+meas tran stack_vmid_absent avg i(vvhi) from=$&window_start to=$&start_last
+* released: hold_hi_b past the middle of the high side, with vhi above 2 V
+let released = ((v(hold_hi_b) - v(floor)) gt 0.5 * (v(vhi) - v(floor))) * (v(vhi) gt 2)
+let release_time = vecmin(time + stop_time * (1 - released))
+meas tran vmid_release find v(vmid) at=$&release_time
+meas tran vhi_release find v(vhi) at=$&release_time
+let window_low = 0.5 - vmid_release / vhi_release
+let settled_start = stop_time - 3e-6
+meas tran released_vhi avg i(vvhi) from=$&settled_start to=$&stop_time
+meas tran released_vmid avg i(vvmid) from=$&settled_start to=$&stop_time
+meas tran released_vdd avg i(vvdd) from=$&settled_start to=$&stop_time
+let released_ua = -1e6 * (released_vhi + released_vmid + released_vdd)
+let stack_absent_ua = -1e6 * stack_vmid_absent
+set window_low = $&window_low
+set released_ua = $&released_ua
+set stack_absent_ua = $&stack_absent_ua
+destroy all
+
+* vhi last: upper edge
+alterparam order=2
+reset
+save hold_hi_b floor vhi vmid
+tran 0.5u $&stop_time 0 1u
+* released: hold_hi_b past the middle of the high side, with vhi above 2 V
+let released = ((v(hold_hi_b) - v(floor)) gt 0.5 * (v(vhi) - v(floor))) * (v(vhi) gt 2)
+let release_time = vecmin(time + stop_time * (1 - released))
+meas tran vmid_release find v(vmid) at=$&release_time
+meas tran vhi_release find v(vhi) at=$&release_time
+let window_high = vmid_release / vhi_release - 0.5
+set window_high = $&window_high
+destroy all
+
+* vdd last: vdd trip, and the holding currents with vhi and vmid up
+alterparam order=3
+reset
+save vdd xdut.vdd_ok vmid vvhi#branch vvmid#branch vvdd#branch
+tran 0.5u $&stop_time 0 1u
+let window_start = start_last - 2e-6
+meas tran stack_holding avg i(vvhi) from=$&window_start to=$&start_last
+meas tran detect_vmid avg i(vvmid) from=$&window_start to=$&start_last
+meas tran detect_vdd avg i(vvdd) from=$&window_start to=$&start_last
+let tripped = (v(xdut.vdd_ok) gt v(vmid) / 2) * (v(vmid) gt 3)
+let trip_time = vecmin(time + stop_time * (1 - tripped))
+meas tran vdd_trip_v find v(vdd) at=$&trip_time
+let stack_ua = -1e6 * stack_holding
+let detect_ua = -1e6 * (detect_vmid + detect_vdd)
+
+echo "window_low = $window_low"
+echo "window_high = $window_high"
+print vdd_trip_v stack_ua detect_ua
+echo "stack_absent_ua = $stack_absent_ua"
+echo "released_ua = $released_ua"
+.endc
+.end
