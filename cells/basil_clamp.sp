@@ -32,6 +32,8 @@ xstack_2 stack_1 stack_1 sink_top sink_top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 
 xstack_1 vss vss stack_1 stack_1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * taps at 7/15 and 8/15 of vhi: five units across stack_4 to stack_2
+* thin-oxide low-threshold units: each sees vhi/15 between any two terminals, and a 5 V unit
+* at 0.6 V carries tens of pA at ss 0 C, far too little to follow a vhi ramp
 xtap_5 tap_9 tap_9 stack_4 stack_4 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtap_4 tap_high tap_high tap_9 tap_9 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtap_3 tap_low tap_low tap_high tap_high sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -39,7 +41,7 @@ xtap_2 tap_6 tap_6 tap_low tap_low sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.2
 xtap_1 stack_2 stack_2 tap_6 tap_6 sky130_fd_pr__pfet_01v8_lvt w=0.84 l=8 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * window: the tail current is steered through three pairs, and reaches the ok branch only
-* when vdd and vmid are detected and tap_low < vmid < tap_high
+* when both detectors have fired and tap_low < vmid < tap_high
 xtail tail stack_1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdetect_vdd detect_mid vdd_ok tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdetect_vmid steer_low vmid_ok detect_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -60,7 +62,6 @@ xbad_mirror hold_hi bad_high vhi well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.
 * high-side hold latch, vhi over floor: hold_hi at vhi and hold_hi_b at floor while holding
 * no pull-up on hold_hi, so the window alone decides; the wake cap holds it until the stacks conduct
 xhold_n hold_hi hold_hi_b floor floor sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak: its current against xfree_n goes into floor and would move the taps while hold_hi falls
 xfree_p hold_hi_b hold_hi vhi well sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfree_n hold_hi_b hold_hi floor floor sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_wake_a hold_hi vhi sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -103,7 +104,7 @@ xlow_clear_vmid released vmid_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 
 xlow_wake released vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * low-side outputs
-* two 2 um nmos gates
+* the 16 um mid-switch hold and the pull-down hold
 xhold_lo_p hold_lo released vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhold_lo_n hold_lo released vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * three translator gate pairs of about 1 um
