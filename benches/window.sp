@@ -57,10 +57,10 @@ let settled_start = stop_time - 3e-6
 meas tran released_vhi avg i(vvhi) from=$&settled_start to=$&stop_time
 meas tran released_vmid avg i(vvmid) from=$&settled_start to=$&stop_time
 meas tran released_vdd avg i(vvdd) from=$&settled_start to=$&stop_time
-let released_ua = -1e6 * (released_vhi + released_vmid + released_vdd)
+let released_na = -1e9 * (released_vhi + released_vmid + released_vdd)
 let stack_absent_ua = -1e6 * stack_vmid_absent
 set window_low = $&window_low
-set released_ua = $&released_ua
+set released_na = $&released_na
 set stack_absent_ua = $&stack_absent_ua
 destroy all
 
@@ -89,14 +89,19 @@ meas tran detect_vmid avg i(vvmid) from=$&window_start to=$&start_last
 meas tran detect_vdd avg i(vvdd) from=$&window_start to=$&start_last
 let tripped = (v(xdut.vdd_ok) gt v(vmid) / 2) * (v(vmid) gt 3)
 let trip_time = vecmin(time + stop_time * (1 - tripped))
-meas tran vdd_trip_v find v(vdd) at=$&trip_time
+meas tran vdd_at_trip find v(vdd) at=$&trip_time
 let stack_ua = -1e6 * stack_holding
-let detect_ua = -1e6 * (detect_vmid + detect_vdd)
+let detect_na = -1e9 * (detect_vmid + detect_vdd)
+
+* larger of the two holding currents of the stacks and window: vmid absent, and vdd absent
+let stack_absent_ua = $stack_absent_ua
+let stack_ua = (stack_ua + stack_absent_ua + abs(stack_ua - stack_absent_ua)) / 2
 
 echo "window_low = $window_low"
 echo "window_high = $window_high"
-print vdd_trip_v stack_ua detect_ua
-echo "stack_absent_ua = $stack_absent_ua"
-echo "released_ua = $released_ua"
+echo "vdd_trip_v = $&vdd_at_trip"
+echo "stack_ua = $&stack_ua"
+echo "detect_na = $&detect_na"
+echo "released_na = $released_na"
 .endc
 .end
