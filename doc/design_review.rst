@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it, each hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. They worked by reading and hand calculation, and nothing was simulated at that stage. A second reading of the plan against the specification added DR-12 to DR-15. Each finding below is fixed in the design or listed as open, and names the bench, figure or test that covers it.
+The plan was read before any design work by reviewers who had no part in it, each hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. They worked by reading and hand calculation, and nothing was simulated at that stage. A second reading of the plan against the specification added DR-12 to DR-15, and the measured first cut and a reading of the changed clamp plan added DR-16 to DR-22, of which the clamp's are listed here. Each finding below is fixed in the design or listed as open, and names the bench, figure or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - DR-13
      - VDD and VHI up, VMID ramping last over 1 ms: the VMID detector releases at 3.5 V while VHI - VMID is 6.5 V, so FLOOR joins VMID and the high-side latch sees more than 5.5 V for 0.2 ms; a VMID collapse is worse.
      - serious
-     - The FLOOR switch closes only while VHI - VMID is also below a limit between 5.0 and 5.5 V, and reopens with the stack restored above it.
-     - soa and brownout benches, not built yet (listed as pending)
+     - The release window (DR-16) allows the release only while VMID is within 7/15 to 8/15 of VHI, so with VHI at 10 V the lower edge keeps VHI - FLOOR at or below 5.4 V.
+     - window, window_low and window_high; soa and brownout benches, not built yet (listed as pending)
    * - DR-14
      - Summing all rail currents less the load cancels leakage from VHI into VMID, so the high-side latch, shifter and pull-up could leak any amount unseen.
      - moderate
@@ -87,3 +87,23 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - moderate
      - The 50 samples are to run at 1 ms ramps as well.
      - startup at 1 ms ramps, not built yet (listed as pending)
+   * - DR-16
+     - The diode chain that blocks the release above VHI - VMID of about 5.3 V leaks 21.6 uA at fast 70 C and trips below 5.0 V there, so no VMID-last order releases at fast.
+     - serious
+     - The chain is removed. Five low-threshold units across the middle of the FLOOR stack give taps at 7/15 and 8/15 of VHI, and the stack's own current, steered through pairs on VMID and the taps, decides the high-side hold latch; the release cuts the stacks off.
+     - window, window_low and window_high (0.025 to 0.04 of VHI, 50 samples); rx, iq_ua at fast
+   * - DR-18
+     - After release, VMID sagging to 2.5 V at fast pulls FLOOR down through the closed switch, and the high side sees 7.5 V until the VMID detector clears near 1 V.
+     - serious
+     - Open. A capacitor into the hold latch was tried and does not re-hold it (two attempts recorded in the notes), and the detectors' re-hold path loses to the latch while VMID returns.
+     - brownout bench, not built yet (listed as pending)
+   * - DR-21
+     - A 1 pF capacitive tap leaking 10 pA at fast 70 C moves 0.5 V in 50 ms of VHI alone.
+     - moderate
+     - The window has no capacitive divider; the stack units set the ratio.
+     - window, window_low and window_high
+   * - DR-22
+     - A comparator biased while the clamp holds would draw current for rail detection, which the specification forbids in any state.
+     - moderate
+     - The window carries only the FLOOR stack's current and a tail tied to the stack, both cut by the release; the detectors draw current only while a rail crosses its threshold.
+     - window, stack_ua and detect_na, apart

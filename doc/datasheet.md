@@ -17,7 +17,7 @@ BASIL drives one CMUT element between ground, VMID and VHI. Three one-hot comman
 
 The legs are sized for 5 mA with 4.5 V of drive at ss, 70 C, which is their slowest case, so every edge between adjacent levels is set by the 15 pF load and stays well inside 20 ns. The mid switch is two NMOS in series on a common source S, in a deep n-well on S, with a 4 pF MIM bootstrap that is refreshed from VMID whenever OUT is at ground and topped up from VHI after release.
 
-At power-up the clamp holds the pull-up gate at VHI, the mid-switch gate at S, the pull-down gate at VSS and every translator output low. It releases the high side once VDD, VMID and VHI - VMID have passed their detector levels (about 1.4 V, 3.5 V and 3.5 V at tt) and VHI - VMID is below about 5.3 V, then the low side, so the mid command that the sequencer holds arrives as a fresh edge and the output settles to VMID.
+At power-up the clamp holds the pull-up gate at VHI, the mid-switch gate at S, the pull-down gate at VSS and every translator output low. It releases the high side once the VDD detector (about 1.3 V) and the VMID detector (about 3.5 V) have fired and VMID lies between 7/15 and 8/15 of VHI, then the low side, so the mid command that the sequencer holds arrives as a fresh edge and the output settles to VMID. Until release the FLOOR stacks hold the high side's floor at VHI/2 whatever VMID does, and they and the window draw a few microamperes from VHI; the release cuts them off, and the clamp then draws only leakage.
 
 ## Figures
 
@@ -48,4 +48,4 @@ The plot shows one steady 5 MHz period at tt from `make plots` (schematic): OUT 
 
 ## Known limits of this cut
 
-The over-voltage detector of the clamp leaks from VHI to VMID (0.47 uA at tt, about 21 uA at fast) and at the fast corner it never lets the clamp release, so the quiescent rows and every fast-corner function row are open. The BST-to-S clamp passes only nanoamperes at 5.5 V, and gate stress in the clamp reaches 5.75 to 6.1 V during 1 us ramps. The one-shots take more than their share of the energy budget (about 35 pJ a period at tt in a one-shot block run that the project does not keep), although the energy row is met. The high-side leg is not drawn, and the model, the sequencer and its flow are not built.
+A VMID collapse after release is not caught: FLOOR follows VMID down through the closed switch, the high side sees up to VHI across its oxides until VMID returns, and the high side stays released when it does. The BST-to-S clamp passes only nanoamperes at 5.5 V. The one-shots take more than their share of the energy budget (about 35 pJ a period at tt in a one-shot block run that the project does not keep), although the energy row is met. The high-side leg is not drawn, and the model, the sequencer and its flow are not built.
