@@ -5,8 +5,9 @@
 
 .include rails.sp
 
-* the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
-.option trtol=1
+* the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses;
+* at 1 ms ramps the release itself falls in a long step, and needs the tighter relative tolerance too
+.option trtol=1 reltol=1e-4
 
 * sequencer in reset: mid asserted whenever vdd is up
 xbufup 0 up vdd 0 seq_buffer

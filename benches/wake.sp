@@ -2,6 +2,10 @@
 .include ../cells/basil_highside.sp
 .include rails.sp
 
+* the release steps floor and kicks every floating latch, and at the default truncation-error bound
+* a long step there lands the latches on a wrong state
+.option trtol=1 reltol=1e-4
+
 * one-shot outputs at rest, each held low by its pulse driver
 rsetup set_up 0 5k
 rrstup rst_up 0 5k

@@ -1,0 +1,7 @@
+# Release at 1 ms ramps fell inside a long step
+
+With the ratiometric clamp, power-up at fast in the order VMID, VHI, VDD at 1 ms ramps released at VDD of 1.23 V. In the step that held the release, the pull-up carried 7.4 mA for one sample, and the mid command's set pulse was lost, so OUT stayed at ground for 186 us after the rails were valid. The clamp and latches alone showed the same kind of failure at tt, where each maximum step from 1 us down to 0.1 us failed a different set of orders.
+
+Cause: numerical. The release steps FLOOR and kicks every floating latch, and the 3 ns one-shot pulses that follow start from a 0.2 us step. With the default truncation-error bound the solver lands the latches on a wrong state, and with trtol = 1 alone it still clipped the pulse.
+
+Fix: the 1 ms runs keep their 0.2 us maximum step and add reltol = 1e-4 to trtol = 1. The same order then released cleanly with legs under 1 nA and OUT settled before the rails were valid, in 42 s, where a 0.05 us step gave the same result in 150 s. The wake bench takes the same options. At a 1 us maximum step it still failed one order in four samples, so the step stays at 0.2 us.
