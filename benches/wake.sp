@@ -52,8 +52,8 @@ foreach rail_order 1 2 3 4 5 6
   alterparam order=$rail_order
   reset
   let stop_time = lead_time + 3 * slot_time + 1e-6
-  * at a 1 us step the latches can jump state within one long step, so 0.2 us
-  tran 10n $&stop_time 0 0.2u
+  * with the tight tolerances a 1 us step gives the same states and leg currents as 0.2 and 0.1 us
+  tran 10n $&stop_time 0 1u
 
   * no leg may conduct at any time: no command ever arrives
   let legs = abs(@m.xhigh.xpair.xmain.msky130_fd_pr__pfet_g5v0d10v5[id])
