@@ -1,0 +1,67 @@
+* basil soa: device stress over the transmit burst and the six rail orders
+.include driver.sp
+.include ../cells/basil.sp
+.include ../cells/basil_highside.sp
+
+* case 0 is the burst of the tx bench, cases 1 to 6 the rail orders
+.param case=0 ramp=1e-6 hold=3e-6 lead=0.1e-6
+.param burst={case==0 ? 1 : 0}
+.param pos_vdd={case<=2 ? 0 : case==3 ? 1 : case==4 ? 2 : case==5 ? 1 : 2}
+.param pos_vmid={case==0 ? 0 : case==1 ? 1 : case==2 ? 2 : case<=4 ? 0 : case==5 ? 2 : 1}
+.param pos_vhi={case==0 ? 0 : case==1 ? 2 : case==2 ? 1 : case==3 ? 2 : case==4 ? 1 : 0}
+.param slot={ramp+hold}
+
+* the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
+.option trtol=1
+
+* rails from sources that sink as well as source, through the board's source resistance
+vvdd vdd_src 0 pwl(0 0 {lead+pos_vdd*slot} 0 {lead+pos_vdd*slot+ramp} {vdd})
+vvmid vmid_src 0 pwl(0 0 {lead+pos_vmid*slot} 0 {lead+pos_vmid*slot+ramp} {vmid})
+vvhi vhi_src 0 pwl(0 0 {lead+pos_vhi*slot} 0 {lead+pos_vhi*slot+ramp} {vhi})
+rvdd vdd_src vdd 1
+rvmid vmid_src vmid 1
+rvhi vhi_src vhi 1
+
+* sequencer: the tx burst, or held in reset (mid whenever vdd is up) through the rail orders
+.param idle={burst ? 0 : vdd}
+vseqmid mid_in 0 pwl(0 {idle} 100n {idle} 1.1u {vdd} 4u {vdd} 4.001u {idle} 4.05u {idle} 4.051u {vdd} 4.1u {vdd}
++ 4.101u {idle} 4.15u {idle} 4.151u {vdd} 4.2u {vdd} 4.201u {idle} 4.25u {idle} 4.251u {vdd} 4.3u {vdd}
++ 4.301u {idle} 4.35u {idle} 4.351u {vdd} 4.4u {vdd} 4.401u {idle} 4.45u {idle} 4.451u {vdd} 4.5u {vdd}
++ 4.501u {idle} 4.55u {idle} 4.551u {vdd} 4.6u {vdd} 4.601u {idle} 4.65u {idle} 4.651u {vdd} 4.7u {vdd}
++ 4.701u {idle} 4.75u {idle} 4.751u {vdd})
+vsequp up_in 0 pulse(0 {burst*vdd} 4u 1n 1n 49n 200n 4)
+vseqdown down_in 0 pulse(0 {burst*vdd} 4.1u 1n 1n 49n 200n 4)
+xbufup up_in up vdd 0 seq_buffer
+xbufmid mid_in mid vdd 0 seq_buffer
+xbufdown down_in down vdd 0 seq_buffer
+
+* pulser and transducer
+xdut up mid down out vdd vmid vhi 0 basil
+vload out load 0
+rload load 0 20k
+cload load 0 15p
+
+.control
+set num_threads=1
+set filetype=binary
+
+* device terminals as ngspice expands them; the full listing carries every model card, so only mos lines stay
+listing expand > soa_listing.txt
+shell sh -c "grep -E '^ *[0-9]+ : m[.]' soa_listing.txt > soa_devices.txt; rm -f soa_listing.txt"
+
+* every node voltage of each case, no device internals
+foreach run_case 0 1 2 3 4 5 6
+  alterparam case=$run_case
+  reset
+  save nointernals
+  if $run_case eq 0
+    tran 0.1n 5.1u 0 1n
+    write soa_tx.raw
+  else
+    tran 1n 13.1u 0 5n
+    write soa_order{$run_case}.raw
+  end
+  destroy $curplot
+end
+.endc
+.end
