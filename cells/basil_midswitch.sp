@@ -47,14 +47,6 @@ xtrickleen bst refresh trickle vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.
 * drags the trickle node down with refresh, which falls to s at a mid turn-on from the down state; without it xtrickleen would see vhi from gate to source
 xtguard trickle vmid refresh s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 
-* bst to s clamp
-* five diodes: below 1 nA at 4.75 V tt, tens of nA by 5.5 V
-xclamp1 bst bst c1 s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
-xclamp2 c1 c1 c2 s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
-xclamp3 c2 c2 c3 s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
-xclamp4 c3 c3 c4 s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
-xclamp5 c4 c4 s s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
-
 * hold stack
 * vmid-gated cascode lets g reach bst while s sits at ground
 xholdcasc g vmid holdmid s sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.8 as=4.8 pd=17.2 ps=17.2
