@@ -23,8 +23,10 @@ xcboot bst s sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 cbottom s vss 70f
 
 * refresh enable, high only once s is near ground
+* cut while the clamp holds the high side: with vmid absent nothing pulls refresh down, and it rose to 8 V over bst and s at ground
+xensupply p0 hold_hi vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 * two diode drops lower the turn-on point to bst below about vmid plus 1.7 V
-xdrop1 p1 p1 vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
+xdrop1 p1 p1 p0 vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 xdrop2 p2 p2 p1 vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 * weak, loses to the pull-down stack below
 xenup refresh bst p2 vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
