@@ -130,12 +130,21 @@ def energy(data, start, end):
     return supplied - integral(time, load_rail(data) * data["iload"], start, end)
 
 
+def second_leg(data):
+    """The second-largest of the three leg currents, zero wherever it is below LEG_OFF."""
+    legs = np.sort(np.abs(np.vstack([data["ipu"], data["imid"], data["ipd"]])), axis=0)
+    return np.where(legs[1] >= LEG_OFF, legs[1], 0.0)
+
+
+def overlap(data, start, end, second=None):
+    """Charge carried by the second-largest leg current over [start, end]."""
+    return integral(data["time"], second_leg(data) if second is None else second, start, end)
+
+
 def crowbar(data, parts):
     """Largest charge, over the edges, carried by the second-largest leg current."""
-    legs = np.sort(np.abs(np.vstack([data["ipu"], data["imid"], data["ipd"]])), axis=0)
-    second = np.where(legs[1] >= LEG_OFF, legs[1], 0.0)
-    time = data["time"]
-    return max(integral(time, second, before.end, min(after.end, after.start + 50e-9))
+    second = second_leg(data)
+    return max(overlap(data, before.end, min(after.end, after.start + 50e-9), second)
                for before, after in zip(parts, parts[1:]))
 
 
