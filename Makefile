@@ -1,6 +1,6 @@
 CONFIG := signoff/basil.toml
 CORNER := tt
-BENCHES := tx rx powerup startup clamp
+BENCHES := tx rx powerup startup clamp soa brownout runt
 
 .PHONY: setup test signoff plots $(BENCHES)
 

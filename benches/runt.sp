@@ -29,8 +29,9 @@ xbufdown down_in down vdd 0 seq_buffer
 xbufmid mid_in mid vdd 0 seq_buffer
 xbufup up_in up vdd 0 seq_buffer
 
-* the one-shots need a tight truncation-error bound at long steps
-.option trtol=1
+* a tight truncation-error bound keeps the one-shot pulses whole at 2 ns steps; at trtol=1 the fast corner
+* stalled on a timestep too small where a reset met a set in the pull-up shifter, at 3 it keeps them within 0.1 ns
+.option trtol=3
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * mid switch: back-to-back nmos pair on a bootstrapped floating gate
-.subckt basil_midswitch g out s bst vmid vhi vss hold hold_hi
+.subckt basil_midswitch g out s bst vmid vhi vss hold hold_hi floor
 
 * mid pair
 * twice xmb: s rises above vmid by the up-to-mid current, which xmb sets, times the on resistance of xma
@@ -43,7 +43,9 @@ xrefresh vmid refresh bst s sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6
 
 * trickle from vhi
 * tens of uA at most; tops bst up to vhi within about 1 us after the burst
-xtrickle trickle hold_hi vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
+xtrickle trickle_top hold_hi vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
+* floor-gated cascode: while the clamp holds, the guard pulls the trickle node down with refresh, and xtrickle saw 6.9 V gate to drain
+xtricklecasc trickle floor trickle_top vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 * off while refresh is high, so the down state draws nothing from vhi
 xtrickleen bst refresh trickle vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 * drags the trickle node down with refresh, which falls to s at a mid turn-on from the down state; without it xtrickleen would see vhi from gate to source

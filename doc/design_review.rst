@@ -41,12 +41,12 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - A detector powered from VMID keeps reporting VHI valid after VHI drops and returns, so the pull-up latch wakes unheld.
      - serious
      - The VMID and VHI detectors are powered from the rails they watch, with a retention voltage above that of the latches.
-     - brownout bench, not built yet (listed as pending)
+     - brownout, shoot_ua, leg_ua and settle_us with each rail dropped and sagged in receive and transmit
    * - DR-7
      - A runt command sets the pull-up latch without a full reset pulse, and the next mid command shorts VHI to VMID until the next up edge.
      - moderate
      - Pulses always run to full width, a reset during a set follows it, and every rising command resets the other legs before it sets its own.
-     - runt bench, not built yet (listed as pending)
+     - runt, overlap_pc and state_ok at slow and fast
    * - DR-8
      - Subtracting the load's share by command reads the energy about 9 pJ low, because the old leg still feeds the load during the path delay.
      - moderate
@@ -71,12 +71,12 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - VHI at 10 V with VMID held at 0 V: a WELL selector PMOS gated by VMID sees 10 V gate to source, and the pull-up PMOS, held off at VHI with its cascode gate at 0 V, sees about 9 V gate to drain.
      - serious
      - The VHI-side selector PMOS and the pull-up cascode are gated from FLOOR, which equals VMID after release and stays within 5.5 V of VHI before it.
-     - soa bench, not built yet (listed as pending)
+     - soa, vgs_v and vgd_v over the six rail orders
    * - DR-13
      - VDD and VHI up, VMID ramping last over 1 ms: the VMID detector releases at 3.5 V while VHI - VMID is 6.5 V, so FLOOR joins VMID and the high-side latch sees more than 5.5 V for 0.2 ms; a VMID collapse is worse.
      - serious
      - The FLOOR switch closes only while VHI - VMID is also below a limit between 5.0 and 5.5 V, and reopens with the stack restored above it.
-     - soa and brownout benches, not built yet (listed as pending)
+     - soa over the VMID-last orders; brownout, floor_peak_v and floor_over_us
    * - DR-14
      - Summing all rail currents less the load cancels leakage from VHI into VMID, so the high-side latch, shifter and pull-up could leak any amount unseen.
      - moderate

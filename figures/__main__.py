@@ -2,7 +2,9 @@ import argparse
 import os
 import sys
 
-from . import stress, supply, transmit
+import numpy as np
+
+from . import recovery, runt, stress, supply, transmit
 from .waveform import WaveformError, load
 
 
@@ -25,6 +27,67 @@ def stress_figures(arguments, folder):
     return {figure: worst.volts for figure, worst in found.items()}, []
 
 
+def runt_figures(arguments, folder):
+    widths = []
+    widest_runt = 0.0
+    worst = None
+    failed = []
+    for path in arguments.records:
+        data = load(os.path.join(folder, path), runt.COLUMNS)
+        case = os.path.splitext(os.path.basename(path))[0]
+        found = runt.pulse_widths(data, arguments.first)
+        if not found:
+            raise WaveformError(f"{case}: no one-shot pulse after the first runt")
+        widths += found
+        for event in runt.events(data, arguments.first, arguments.spacing, arguments.count):
+            widest_runt = max(widest_runt, event.runt_s)
+            if worst is None or event.overlap_c > worst[1].overlap_c:
+                worst = (case, event)
+            if not event.state_ok:
+                failed.append(f"{case} at {event.start * 1e6:.4f} us ({event.runt_s * 1e9:.2g} ns runt)")
+
+    # runts can cut a pulse short or run two together, so the width that the runts must span is the usual one
+    pulse = float(np.median(widths))
+    print(f"one-shot pulses: {pulse * 1e9:.3g} ns usual, {min(widths) * 1e9:.3g} to {max(widths) * 1e9:.3g} ns")
+    if widest_runt < 2 * pulse:
+        raise WaveformError(f"widest runt {widest_runt * 1e9:.3g} ns is short of twice the {pulse * 1e9:.3g} ns pulse")
+    case, event = worst
+    print(f"largest overlap: {event.overlap_c * 1e12:.4g} pC in {case} at {event.start * 1e6:.4f} us "
+          f"({event.runt_s * 1e9:.2g} ns runt)")
+    for failure in failed:
+        print(f"wrong final level: {failure}")
+    return {"overlap_pc": event.overlap_c * 1e12, "state_ok": 0 if failed else 1,
+            "pulse_ns": pulse * 1e9, "widest_runt_ns": widest_runt * 1e9}, []
+
+
+def brownout_figures(arguments, folder):
+    timeline = recovery.Timeline(arguments.fall, arguments.ramp, arguments.low, arguments.stop)
+    found = {}
+    for path in arguments.records:
+        case = os.path.splitext(os.path.basename(path))[0].removeprefix("brownout_")
+        rail = case.split("_")[0]
+        if rail not in ("vdd", "vmid", "vhi"):
+            raise WaveformError(f"{path}: the name does not start with the rail")
+        data = load(os.path.join(folder, path), recovery.COLUMNS, arguments.stop)
+        found[case] = result = recovery.recovery(data, timeline, rail)
+        print(f"{case}: rails {result.shoot_a * 1e6:.3g} uA, legs {result.leg_a * 1e6:.3g} uA, "
+              f"settled {result.settle_s * 1e6:.3g} us after the rails" + ("" if result.settled else " (not settled)")
+              + f", VHI - FLOOR {result.floor_peak_v:.3g} V peak, {result.floor_over_s * 1e6:.3g} us above 5.5 V"
+              + (f", last level held {result.held}" if rail == "vdd" else ""))
+    held = [result.held for case, result in found.items() if case.startswith("vdd_")]
+    if not held:
+        raise WaveformError("no vdd event among the records")
+    values = {
+        "shoot_ua": max(result.shoot_a for result in found.values()) * 1e6,
+        "leg_ua": max(result.leg_a for result in found.values()) * 1e6,
+        "settle_us": max(result.settle_s for result in found.values()) * 1e6,
+        "floor_peak_v": max(result.floor_peak_v for result in found.values()),
+        "floor_over_us": max(result.floor_over_s for result in found.values()) * 1e6,
+        "vdd_hold_ok": min(held),
+    }
+    return values, []
+
+
 def main():
     parser = argparse.ArgumentParser(prog="figures")
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -36,12 +99,27 @@ def main():
     soa = benches.add_parser("soa")
     soa.add_argument("--devices", required=True, help="device lines of the expanded listing")
     soa.add_argument("records", nargs="+", help="binary rawfiles of node voltages, one a case")
+    runts = benches.add_parser("runt")
+    runts.add_argument("--first", type=float, required=True, help="start of the first runt window, s")
+    runts.add_argument("--spacing", type=float, required=True, help="length of each runt window, s")
+    runts.add_argument("--count", type=int, required=True, help="runt windows in each record")
+    runts.add_argument("records", nargs="+", help="waveforms written by the deck, one a pair of levels")
+    brownout = benches.add_parser("brownout")
+    brownout.add_argument("--fall", type=float, required=True, help="start of the rail's fall, s")
+    brownout.add_argument("--ramp", type=float, required=True, help="fall and return time of the rail, s")
+    brownout.add_argument("--low", type=float, required=True, help="time the rail stays down, s")
+    brownout.add_argument("--stop", type=float, required=True, help="last time the record must reach, s")
+    brownout.add_argument("records", nargs="+", help="waveforms written by the deck, named by rail, depth and mode")
     arguments = parser.parse_args()
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         if arguments.bench == "soa":
             values, errors = stress_figures(arguments, folder)
+        elif arguments.bench == "brownout":
+            values, errors = brownout_figures(arguments, folder)
+        elif arguments.bench == "runt":
+            values, errors = runt_figures(arguments, folder)
         else:
             values, errors = waveform_figures(arguments, folder)
     except (WaveformError, stress.StressError) as error:

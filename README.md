@@ -41,7 +41,7 @@ make setup && make tx        # Python packages, then the 5 MHz burst at typical
 make test                    # tests of the figure scripts
 ```
 
-`make rx`, `make powerup`, `make startup` and `make clamp` run the other benches at typical (`CORNER=slow_hot` picks another corner), `make signoff` runs every check, and `make plots` redraws the datasheet's curves. CI runs `.ci/run`.
+`make rx`, `make powerup`, `make startup`, `make clamp`, `make soa`, `make brownout` and `make runt` run the other benches at typical (`CORNER=slow_hot` picks another corner, and the runt rows stand at slow and fast), `make signoff` runs every check, and `make plots` redraws the datasheet's curves. CI runs `.ci/run`.
 
 ## Layout of the repository
 

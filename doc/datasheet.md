@@ -48,4 +48,4 @@ The plot shows one steady 5 MHz period at tt from `make plots` (schematic): OUT 
 
 ## Known limits of this cut
 
-The over-voltage detector of the clamp leaks from VHI to VMID (0.47 uA at tt, about 21 uA at fast) and at the fast corner it never lets the clamp release, so the quiescent rows and every fast-corner function row are open. The BST-to-S clamp passes only nanoamperes at 5.5 V, and gate stress in the clamp reaches 5.75 to 6.1 V during 1 us ramps. The one-shots take more than their share of the energy budget (about 35 pJ a period at tt in a one-shot block run that the project does not keep), although the energy row is met. The high-side leg is not drawn, and the model, the sequencer and its flow are not built.
+The over-voltage detector of the clamp leaks from VHI to VMID (0.47 uA at tt, about 21 uA at fast) and at the fast corner it never lets the clamp release, so the quiescent rows and every fast-corner function row are open. Gate stress in the clamp reaches 5.7 to 5.9 V during 1 us ramps, and the pull-up shifter's VMID-gated cascodes see 9.0 V gate to drain while VHI stands without VMID (soa bench at tt). The one-shots take more than their share of the energy budget (about 35 pJ a period at tt in a one-shot block run that the project does not keep), although the energy row is met. The high-side leg is not drawn, and the model, the sequencer and its flow are not built.
