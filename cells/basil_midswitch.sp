@@ -1,5 +1,5 @@
 * mid switch: back-to-back nmos pair on a bootstrapped floating gate
-.subckt basil_midswitch g out s bst vmid vhi vss hold hold_hi
+.subckt basil_midswitch g out s bst vmid vhi vss hold hold_hi floor
 
 * mid pair
 * twice xmb: s rises above vmid by the up-to-mid current, which xmb sets, times the on resistance of xma
@@ -23,8 +23,10 @@ xcboot bst s sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 cbottom s vss 70f
 
 * refresh enable, high only once s is near ground
+* cut while the clamp holds the high side: with vmid absent nothing pulls refresh down, and it rose to 8 V over bst and s at ground
+xensupply p0 hold_hi vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 * two diode drops lower the turn-on point to bst below about vmid plus 1.7 V
-xdrop1 p1 p1 vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
+xdrop1 p1 p1 p0 vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 xdrop2 p2 p2 p1 vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 * weak, loses to the pull-down stack below
 xenup refresh bst p2 vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
@@ -41,19 +43,13 @@ xrefresh vmid refresh bst s sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6
 
 * trickle from vhi
 * tens of uA at most; tops bst up to vhi within about 1 us after the burst
-xtrickle trickle hold_hi vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
+xtrickle trickle_top hold_hi vhi vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
+* floor-gated cascode: while the clamp holds, the guard pulls the trickle node down with refresh, and xtrickle saw 6.9 V gate to drain
+xtricklecasc trickle floor trickle_top vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 * off while refresh is high, so the down state draws nothing from vhi
 xtrickleen bst refresh trickle vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 * drags the trickle node down with refresh, which falls to s at a mid turn-on from the down state; without it xtrickleen would see vhi from gate to source
 xtguard trickle vmid refresh s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
-
-* bst to s clamp
-* five diodes: below 1 nA at 4.75 V tt, tens of nA by 5.5 V
-xclamp1 bst bst c1 s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
-xclamp2 c1 c1 c2 s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
-xclamp3 c2 c2 c3 s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
-xclamp4 c3 c3 c4 s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
-xclamp5 c4 c4 s s sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.6 ps=1.6
 
 * hold stack
 * vmid-gated cascode lets g reach bst while s sits at ground
