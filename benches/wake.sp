@@ -16,7 +16,7 @@ rrstdown rst_down 0 5k
 
 * latches, legs and clamp as the pulser wires them
 xhigh set_up rst_up out vdd vmid vhi 0 floor well hold_hi hold_lo rel basil_highside
-xshiftmid set_mid rst_mid bst gate_mid gate_mid_b bst s bst vmid 0 basil_shifter lin=6 wq=1 wqb=0.42
+xshiftmid set_mid rst_mid bst gate_mid gate_mid_b bst s bst vmid vmid 0 basil_shifter lin=6 wq=1 wqb=0.42
 xmidsw gate_mid out s bst vmid vhi 0 hold_lo hold_hi floor basil_midswitch
 xlow set_down rst_down hold_lo out vmid 0 basil_pulldown
 

@@ -16,7 +16,7 @@ xhigh set_up rst_up out vdd vmid vhi vss floor well hold_hi hold_lo rel basil_hi
 
 * mid switch and its latch
 * smaller variant, so each flip draws little charge from BST
-xshiftmid set_mid rst_mid bst gate_mid gate_mid_b bst s bst vmid vss basil_shifter lin=6 wq=1 wqb=0.42
+xshiftmid set_mid rst_mid bst gate_mid gate_mid_b bst s bst vmid vmid vss basil_shifter lin=6 wq=1 wqb=0.42
 xmidsw gate_mid out s bst vmid vhi vss hold_lo hold_hi floor basil_midswitch
 
 * pull-down leg

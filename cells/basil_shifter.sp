@@ -1,5 +1,5 @@
 * pulse-triggered level shifter: set and reset current pulses into a floating latch
-.subckt basil_shifter set rst hold_b q qb top bottom nwell vmid vss lin=4 wq=0.42 wqb=0.42
+.subckt basil_shifter set rst hold_b q qb top bottom nwell vmid shield vss lin=4 wq=0.42 wqb=0.42
 
 * input pair
 * 0.42/0.5 switches: a long gated channel would pump its channel charge into the node under the cascode
@@ -9,8 +9,10 @@ xrstin rst_source rst rst_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=
 xsettail set_tail vmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l={lin} ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsttail rst_tail vmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l={lin} ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.84/0.5 keeps the cascode drop small at the pulse current
-xsetcasc set_drain vmid set_source vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrstcasc rst_drain vmid rst_source vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* gated from shield, not vmid: with vmid absent the idle mirror lifts their drains to top, which would put
+* the whole of top across a grounded gate
+xsetcasc set_drain shield set_source vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrstcasc rst_drain shield rst_source vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * set mirror, diode side
 * 1/0.5 diode holds its gate drive near 2 V at the pulse current
