@@ -7,8 +7,4 @@ xclamp vdd vmid vhi vss floor well hold_hi_b hold_hi hold_lo rel basil_clamp
 xshift set rst hold_hi_b gate_on gate vhi floor well vmid vss basil_shifter lin=4 wq=0.42 wqb=1
 * the cascode gate follows FLOOR, which stays within 5.5 V of VHI when VMID is absent
 xpair gate out vhi floor well basil_pullup
-
-* estimated wire loads
-cgate gate vhi 20f
-cfloor floor vss 40f
 .ends basil_highside
