@@ -1,8 +1,5 @@
-# basil_highside: the high-side leg, drawn from the kit's device generators
-#
-# Devices are placed by the lower-left corner of their guard-ring box, so rings
-# of neighbours abut and merge. Wiring is metal1 inside a device, metal2 stubs
-# from each pin, metal3 horizontal runs and metal4 vertical runs.
+# devices are placed by the lower-left corner of their guard-ring box, so rings of
+# neighbours merge; metal2 stubs leave the pins, metal3 runs across, metal4 runs up
 
 units internal
 snap internal
@@ -138,7 +135,7 @@ proc pin {name layer x y} {
 set pmos pfet_g5v0d10v5
 set nmos nfet_g5v0d10v5
 
-# ---- pull-up shifter ------------------------------------------------------------
+# pull-up shifter
 load basil_highside_shifter -silent
 
 # rows, bottom up: low side, isolated p-well on FLOOR, latch, cascodes, mirrors
@@ -303,7 +300,7 @@ pin nwell m4 2.0 14.0
 pin qb m4 14.6 10.2
 pin q m4 16.74 10.2
 
-# ---- pull-up pair -----------------------------------------------------------------
+# pull-up pair
 load basil_pullup -silent
 
 # 40 um each as four 10 um fingers, the middle node on the inner contacts
@@ -344,7 +341,7 @@ pin well m3 [at main left] 23.5
 pin vhi m4 29.4 20.0
 pin out m4 40.4 17.3
 
-# ---- the leg ------------------------------------------------------------------------
+# the leg
 load basil_highside -silent
 box values 0 0 0 0
 getcell basil_highside_shifter child 0 0 parent 0 0
