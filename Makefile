@@ -20,7 +20,7 @@ plots: tx
 	PYTHONPATH=. python3 doc/plots/make_plots.py --corner $(CORNER)
 
 # the drawn high-side leg, written into build/layout
-LAYOUT_CELLS := basil_highside basil_highside_shifter basil_pullup
+LAYOUT_CELLS := basil_highside basil_highside_shifter basil_pullup basil_clamp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:

@@ -16,6 +16,11 @@ proc rect {layer x1 y1 x2 y2} {
 # device helpers
 proc place {name model w l nf x y args} {
     global dev
+    if {[dict exists $args height]} {
+        set core [expr {[string match p* $model] ? 0.97 : 0.88}]
+        dict set args set_y_to_guard [expr {([dict get $args height] - $w - $core) / 2.0}]
+        dict unset args height
+    }
     box values [u $x] [u $y] [u $x] [u $y]
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf {*}$args
     lassign [cellname list property [instance list celldef $name] FIXED_BBOX] x0 y0 x1 y1
@@ -27,10 +32,20 @@ proc place {name model w l nf x y args} {
         left $x right [expr {2 * $cx - $x}]]
 }
 
-# devices left to right from x with their guard rings apart by gap
-proc row {x y gap devices} {
+# devices left to right from x with their guard rings apart by gap, rings stretched to height
+proc row {x y gap devices {height {}}} {
     foreach {name model w l nf options} $devices {
+        if {$height ne ""} { lappend options height $height }
         place $name $model $w $l $nf $x $y {*}$options
+        set x [expr {[at $name right] + $gap}]
+    }
+}
+
+# the same with every device centred on height cy, for nmos whose rings stand apart
+proc centred {x cy gap devices} {
+    foreach {name model w l nf options} $devices {
+        set height [expr {$w + ([string match n* $model] ? 1.93 : 2.02)}]
+        place $name $model $w $l $nf $x [expr {$cy - $height / 2.0}] {*}$options
         set x [expr {[at $name right] + $gap}]
     }
 }
@@ -47,8 +62,29 @@ proc gp {name {k 0}} {
     list [expr {[at $name cx] + ($k - ([at $name nf] - 1) / 2.0) * [at $name p]}] [at $name gate]
 }
 
+# lower poly contact of finger k
+proc gb {name {k 0}} {
+    lassign [gp $name $k] x y
+    list $x [expr {2 * [at $name cy] - $y}]
+}
+
 # left side of the guard ring
 proc ring {name} { list [at $name left] [at $name cy] }
+
+# the left contact tied to the guard ring on local interconnect, for a body on its source
+proc strap {name} {
+    lassign [sd $name 0] x y
+    rect li [expr {[at $name left] - 0.085}] [expr {$y - 0.085}] $x [expr {$y + 0.085}]
+}
+
+# contacts of neighbouring devices joined on metal2
+proc link {pin1 pin2} {
+    lassign $pin1 x1 y
+    lassign $pin2 x2
+    via 1 $x1 $y
+    via 1 $x2 $y
+    rect m2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+}
 
 # wiring helpers
 proc via {level x y} {
@@ -341,20 +377,408 @@ pin well m3 [at main left] 23.5
 pin vhi m4 29.4 20.0
 pin out m4 40.4 17.3
 
+# power-on clamp
+load basil_clamp -silent
+
+# rails down its right side, reaching the shifter's runs
+set rail_hold_b -4.8
+set rail_vhi -4.1
+set rail_well -3.4
+set rail_floor -2.7
+set rail_vmid -2.0
+set rail_vss -1.3
+
+# detectors, low-side latch and outputs: nmos in the substrate, rings apart
+set r1 0.765
+centred -60.0 $r1 0.6 [list \
+    vdd_sense $nmos 0.42 1 1 {} \
+    vdd_keep_n $nmos 0.42 1 1 {} \
+    vdd_inv_n $nmos 0.42 0.5 1 {} \
+    rehold_vdd $nmos 1 0.5 1 {} \
+    low_clear_vdd $nmos 0.42 0.5 1 {} \
+    low_keep_n $nmos 0.42 4 1 {} \
+    hold_lo_n $nmos 1 0.5 1 {} \
+    rel_n $nmos 1 0.5 1 {} \
+    down $nmos 1 0.5 1 {} \
+    down_cascode $nmos 1 0.5 1 {} \
+    rehold_cascode_n $nmos 2 0.5 1 {} \
+    low_clear_vmid $nmos 0.42 0.5 1 {} \
+    rehold_vmid $nmos 1 0.5 1 {} \
+    vmid_inv_n $nmos 0.42 2 1 {} \
+    vmid_keep_n $nmos 0.42 1 1 {} \
+    vmid_chain_2 $nmos 0.42 0.5 1 {}]
+
+# their pmos on VMID, offset so that no two stubs meet between the rows
+set r2 6.4
+row -61.8 $r2 0 [list \
+    vdd_keep_p $pmos 0.42 10 1 {} \
+    vdd_inv_p $pmos 0.42 0.5 1 {}] 4.02
+row -43.55 $r2 0 [list \
+    low_keep_p $pmos 0.42 4 1 {} \
+    hold_lo_p $pmos 2 0.5 1 {} \
+    rel_p $pmos 2 0.5 1 {}] 4.02
+row -29.8 $r2 0 [list \
+    vmid_keep_p $pmos 0.42 10 1 {} \
+    vmid_inv_p $pmos 2 0.5 1 {}] 4.02
+
+# the chain's upper nmos has its body on its source: own p-well, deep n-well on VMID
+place vmid_chain_1 $nmos 0.42 0.5 1 -13.6 [expr {$r2 + 0.835}]
+box values [u -15.2] [u [expr {$r2 - 0.765}]] [u -9.87] [u [expr {$r2 + 4.785}]]
+sky130::mvdeep_nwell_draw
+
+# window in the substrate, each matched pair between dummies
+set r3 15.2
+centred -81.0 $r3 0.6 [list \
+    ok_cascode $nmos 1 1 1 {} \
+    bad_cascode $nmos 1 1 1 {} \
+    wdummy_1 $nmos 4 4 1 {} \
+    upper_tap $nmos 4 4 1 {} \
+    upper_vmid $nmos 4 4 1 {} \
+    wdummy_2 $nmos 4 4 1 {} \
+    wdummy_3 $nmos 2 4 1 {} \
+    lower_vmid $nmos 2 4 1 {} \
+    lower_tap $nmos 2 4 1 {} \
+    wdummy_4 $nmos 2 4 1 {} \
+    detect_vmid $nmos 0.42 2 1 {} \
+    detect_vdd $nmos 0.42 2 1 {} \
+    detect_ref $nmos 0.42 2 1 {} \
+    tail $nmos 0.42 4 1 {}]
+
+# taps: thin-oxide units between dummies, each on an n-well of its own
+set r4 19.5
+row -82.7 $r4 1.85 [list \
+    tdummy_l pfet_01v8_lvt 0.84 8 1 {} \
+    tap_5 pfet_01v8_lvt 0.84 8 1 {} \
+    tap_4 pfet_01v8_lvt 0.84 8 1 {} \
+    tap_3 pfet_01v8_lvt 0.84 8 1 {} \
+    tap_2 pfet_01v8_lvt 0.84 8 1 {} \
+    tap_1 pfet_01v8_lvt 0.84 8 1 {} \
+    tdummy_r pfet_01v8_lvt 0.84 8 1 {}]
+
+# floor stacks the same way, then the release switch and the floor drive cascode
+set r5 25.0
+row -82.0 $r5 3.0 [list \
+    sdummy_l $pmos 2 4 1 {} \
+    stack_6 $pmos 2 4 1 {} \
+    stack_5 $pmos 2 4 1 {} \
+    stack_4 $pmos 2 4 1 {} \
+    stack_3 $pmos 2 4 1 {} \
+    stack_2 $pmos 2 4 1 {} \
+    stack_1 $pmos 2 4 1 {} \
+    sdummy_r $pmos 2 4 1 {} \
+    sink_switch $pmos 2 0.5 1 {} \
+    floor_drive_cascode $pmos 2 0.5 1 {}]
+
+# high side: pmos on WELL against the rings of two isolated p-wells, whose deep n-wells are on WELL
+set r6 32.85
+set pwell [expr {$r6 + 1.8}]
+row -81.0 $r6 0 [list \
+    stack_switch $pmos 2 0.5 1 {} \
+    bad_diode $pmos 2 8 1 {} \
+    bad_mirror $pmos 2 8 1 {} \
+    free_p $pmos 0.42 1 1 {} \
+    rehold_cascode_p $pmos 2 0.5 1 {}] 4.02
+centred -52.35 [expr {$pwell + 2.775}] 0.6 [list \
+    hold_n $nmos 0.42 2 1 {} \
+    free_n $nmos 0.42 1 1 {}]
+box values [u -53.95] [u $pwell] [u -43.89] [u [expr {$pwell + 5.55}]]
+sky130::mvdeep_nwell_draw
+row -42.99 $r6 0 [list \
+    down_top $pmos 1 0.5 1 {} \
+    well_high $pmos 4 0.5 1 {} \
+    well_mid $pmos 4 0.5 1 {} \
+    floor_drive_p $pmos 2 0.5 1 {}] 6.02
+
+# floor switch: both bodies on the middle node, in a p-well and deep n-well of its own
+centred -31.97 [expr {$pwell + 5.065}] 0.6 [list \
+    floor_a $nmos 5 0.5 4 {} \
+    floor_b $nmos 5 0.5 4 {} \
+    clear_high $nmos 0.42 1 1 {} \
+    clear_cascode $nmos 0.42 4 1 {} \
+    clear_hold $nmos 0.42 0.5 1 {}]
+box values [u -33.57] [u $pwell] [u -8.57] [u [expr {$pwell + 10.13}]]
+sky130::mvdeep_nwell_draw
+
+# floor decoupling above, each capacitor two 30 x 16.5 um units, since the generator stops at 30 um
+foreach {name x} {floor_cap_high -71.5 floor_cap_low -38.3} {
+    box values [u $x] [u 47.4] [u $x] [u 47.4]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 16.5 ny 2
+    select cell $name
+    move to [u $x] [u 47.4]
+}
+
+# wake-up capacitors below
+foreach {name x} {hold_wake_a -84.5 hold_wake_b -74.3 vdd_wake_a -64.1 vdd_wake_b -53.9 low_wake -43.7 \
+        vmid_wake_b -28.0 vmid_wake_a -17.8} {
+    box values [u $x] [u -9.6] [u $x] [u -9.6]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 7 l 7
+    select cell $name
+    move to [u $x] [u -9.6]
+}
+select clear
+
+# tracks, bottom up
+set t0_floor -13.0
+set t0_vhi -12.35
+set t0_vmid -11.7
+set t0_vss -11.05
+set t_vss -0.6
+set t_vdd 0.05
+set t_land 0.05
+set t_vmid 2.57
+set t_released 3.22
+set t_rehold 3.87
+set t_sense 4.52
+set t_ok 5.17
+set t_floor 5.82
+set t_vmid_p 9.1
+set t3_vdd_ok 10.4
+set t3_vmid 11.05
+set t3_vmid_ok 11.7
+set t3_vss 13.25
+set t3_steer 14.55
+set t3_ok 15.85
+set t3_bad 16.5
+set t3_land 17.15
+set t3_gate 18.2
+set t3_stack_1 18.85
+set t4_stack_4 22.6
+set t4_stack_2 23.25
+set t4_sink 23.9
+set t5_stack_6 29.55
+set t5_vss 30.2
+set t5_floor 30.85
+set t5_rel 31.5
+set t5_drive 32.15
+set t6_rehold 33.15
+set t6_vhi 33.8
+set t6_down 34.45
+set t6_well 35.1
+set t6_hold 37.35
+set t6_hold_b 38.0
+set t6_floor 38.65
+set t6_vmid 39.3
+set t6_mid 41.0
+set t6_gate 43.25
+set t6_hold_lo 43.9
+set t7_vss 44.55
+set t7_floor 45.2
+set t7_vhi 45.85
+
+# low side: sources, chains on metal1
+set vss_pins {}
+foreach {name i} {vdd_sense 0 vdd_keep_n 1 vdd_inv_n 0 rehold_vdd 1 low_clear_vdd 0 low_keep_n 1 \
+        hold_lo_n 0 rel_n 1 low_clear_vmid 1 rehold_vmid 0 vmid_inv_n 1 vmid_keep_n 0 vmid_chain_2 1} {
+    lappend vss_pins [sd $name $i]
+}
+strap vdd_sense
+run $t_vss $vss_pins $rail_vss
+set vmid_pins {}
+foreach name {vdd_keep_p vdd_inv_p low_keep_p hold_lo_p rel_p vmid_keep_p vmid_inv_p} {
+    strap $name
+    lappend vmid_pins [sd $name 0]
+}
+run $t_vmid_p $vmid_pins $rail_vmid
+m1 [sd vdd_sense 1] [sd vdd_keep_n 0]
+m1 [sd low_clear_vdd 1] [sd low_keep_n 0]
+m1 [sd down 1] [sd down_cascode 0]
+
+# vdd detector
+run $t_vdd [list [gb vdd_sense]] -61.0
+run $t_sense [list [sd vdd_keep_n 0] [gp vdd_inv_n] [gp rehold_vdd] [gp low_clear_vdd] \
+    [sd vdd_keep_p 1] [gb vdd_inv_p]] -58.5
+run $t_ok [list [gp vdd_keep_n] [sd vdd_inv_n 1] [gb vdd_keep_p] [sd vdd_inv_p 1]]
+
+# vmid detector and its chain
+tie vmid_chain_2 0
+tie vmid_chain_1 1
+strap vmid_chain_1
+run $t_sense [list [gp low_clear_vmid] [gp rehold_vmid] [gp vmid_inv_n] [sd vmid_keep_n 1] \
+    [sd vmid_keep_p 1] [gb vmid_inv_p] [gb vmid_chain_1]]
+run $t_ok [list [sd vmid_inv_n 0] [gp vmid_keep_n] [gb vmid_keep_p] [sd vmid_inv_p 1]]
+run $t_rehold [list [sd vmid_chain_2 0] [sd vmid_chain_1 0]]
+
+# low-side latch, outputs, re-hold and down paths
+run $t_released [list [sd low_clear_vdd 1] [gp hold_lo_n] [sd down 0] [sd low_clear_vmid 0] \
+    [sd low_keep_p 1] [gb hold_lo_p]]
+run $t_rehold [list [sd rehold_vdd 0] [sd rehold_cascode_n 0] [sd rehold_vmid 1]]
+run $t_sense [list [gp low_keep_n] [sd hold_lo_n 1] [gp rel_n] [gb low_keep_p] [sd hold_lo_p 1] \
+    [gb rel_p]] -45.0
+run $t_ok [list [sd rel_n 0] [sd rel_p 1]]
+run $t_vmid [list [gp down]] $rail_vmid
+run $t_floor [list [gp down_cascode] [gp rehold_cascode_n]] $rail_floor
+foreach name {down_cascode rehold_cascode_n} {
+    lassign [sd $name 1] x
+    stub [sd $name 1] $t_land
+    via 3 $x $t_land
+    patch $x $t_land
+}
+
+# window: tail current steered by the pairs to bad or ok
+m1 [sd detect_vmid 1] [sd detect_vdd 0]
+m1 [sd detect_vdd 1] [sd detect_ref 0]
+run $t3_bad [list [sd bad_cascode 0] [sd upper_vmid 1] [sd lower_tap 1] [sd detect_ref 1]]
+run $t3_ok [list [sd ok_cascode 0] [sd upper_tap 1]]
+run $t3_ok [list [sd lower_vmid 0] [sd lower_tap 0] [sd detect_vmid 0]]
+run $t3_steer [list [sd upper_tap 0] [sd upper_vmid 0] [sd lower_vmid 1]]
+run $t3_steer [list [sd detect_ref 0] [sd tail 0]]
+set vss_pins [list [sd tail 1]]
+foreach name {wdummy_1 wdummy_2 wdummy_3 wdummy_4} {
+    tie $name 0
+    tie $name 1
+    lappend vss_pins [sd $name 0]
+}
+run $t3_vss $vss_pins $rail_vss
+run $t3_vmid [list [gb upper_vmid] [gb lower_vmid]] $rail_vmid
+run $t3_vmid_ok [list [gb detect_vmid]] -22.2
+run $t3_vdd_ok [list [gb detect_vdd]] -49.5
+foreach name {ok_cascode bad_cascode} {
+    lassign [sd $name 1] x
+    stub [sd $name 1] $t3_land
+    via 3 $x $t3_land
+    patch $x $t3_land
+}
+
+# taps and stacks: sources on their wells, drains on their gates, chained on metal2
+set taps {tdummy_l tap_5 tap_4 tap_3 tap_2 tap_1 tdummy_r}
+set units {sdummy_l stack_6 stack_5 stack_4 stack_3 stack_2 stack_1 sdummy_r}
+foreach name [concat $taps $units sink_switch floor_drive_cascode] { strap $name }
+foreach name [concat $taps $units] { tie $name 1 }
+foreach name {tdummy_l tdummy_r sdummy_l sdummy_r} { tie $name 0 }
+foreach upper [lrange $taps 0 end-1] lower [lrange $taps 1 end] {
+    link [sd $upper 1] [sd $lower 0]
+}
+foreach {upper lower} {sdummy_l stack_6 stack_6 stack_5 stack_5 stack_4 stack_4 stack_3 \
+        stack_2 stack_1 stack_1 sdummy_r} {
+    link [sd $upper 1] [sd $lower 0]
+}
+run $t3_gate [list [gp ok_cascode] [gp bad_cascode] [gb tdummy_l]]
+run $t3_gate [list [gp upper_tap] [gb tap_4]]
+run $t3_gate [list [gp lower_tap] [gb tap_3]]
+run $t3_gate [list [gp detect_ref] [gb tdummy_r]]
+run $t3_stack_1 [list [gb stack_2] [gp tail]]
+run $t4_stack_4 [list [gp tdummy_l] [gb stack_5]]
+run $t4_stack_2 [list [gb stack_3] [sd sink_switch 0] [gp tdummy_r]]
+run $t4_sink [list [sd stack_2 0] [sd sink_switch 1]]
+run $t5_vss [list [gp sdummy_r]] $rail_vss
+run $t5_floor [list [gp stack_4] [gp floor_drive_cascode]] $rail_floor
+run $t5_rel [list [gp sink_switch]] -34.5
+run $t5_drive [list [sd floor_drive_p 1] [sd floor_drive_cascode 0]]
+
+# high-side latch, mirror and the stack's top switch
+m1 [sd free_p 1] [sd rehold_cascode_p 0]
+tie bad_diode 1
+bar bad_diode bad_mirror
+stack [list -75.81 [lindex [gp bad_diode] 1]]
+strap hold_n
+strap free_n
+run $t5_stack_6 [list [sd stack_switch 1] [sd stack_6 0]]
+run $t6_rehold [list [sd rehold_cascode_p 1]] -26.74
+run $t6_vhi [list [sd stack_switch 0] [sd bad_diode 0] [sd bad_mirror 0] [sd free_p 0] \
+    [sd well_high 0] [sd floor_drive_p 0] [gb well_mid]] $rail_vhi
+run $t6_down [list [sd down_top 1]] -29.47
+run $t6_hold [list [sd bad_mirror 1] [gp free_p] [sd hold_n 1] [gp free_n] [gp floor_drive_p]] -79.04
+run $t6_hold_b [list [gp stack_switch] [sd free_p 1] [gp hold_n] [sd free_n 1] [sd down_top 0]] \
+    [list -81.5 $rail_hold_b]
+
+# well selector
+m1 [sd well_high 1] [sd well_mid 0]
+strap well_mid
+run $t6_well [list [sd well_high 1]] $rail_well
+
+# floor switch and its gate
+strap floor_a
+m1 [sd floor_a 4] [sd floor_b 0]
+m1 [sd floor_b 4] [sd clear_high 0]
+m1 [sd clear_high 1] [sd clear_cascode 0]
+m1 [sd clear_cascode 1] [sd clear_hold 0]
+bar floor_a floor_b
+run $t6_floor [list [gp rehold_cascode_p] [sd hold_n 0] [sd free_n 0] [gp down_top] [gp well_high] \
+    [sd well_mid 1] [sd floor_a 1] [sd floor_a 3] [gb clear_high] [gb clear_cascode]] $rail_floor
+run $t6_vmid [list [sd floor_b 1] [sd floor_b 3]] $rail_vmid
+run $t6_mid [list [sd floor_a 0] [sd floor_a 2] [sd floor_a 4] [sd floor_b 2] [sd floor_b 4] \
+    [sd clear_hold 1]]
+run $t6_gate [list [gp floor_a] [sd clear_high 1] [sd floor_drive_cascode 1]]
+run $t6_hold_lo [list [gp clear_hold]] -45.0
+
+# metal4 between the rows
+drop -79.04 [list $t3_land $t6_hold]
+drop -75.81 [list $t3_land [lindex [gp bad_diode] 1]]
+drop -49.5 [list $t_ok $t3_vdd_ok]
+drop -45.0 [list $t_sense $t6_hold_lo]
+drop -34.5 [list $t_ok $t5_rel]
+drop -29.47 [list $t_land $t6_down]
+drop -26.74 [list $t_land $t6_rehold]
+drop -22.2 [list $t_ok $t3_vmid_ok]
+
+# capacitor plates: top plates on metal4 alone, since a via3 over a plate lands on the bottom plate
+foreach {x y} [list -79.04 $t3_land -70.0 $t6_hold_b -58.5 $t_sense -49.5 $t_ok -40.0 $t_released \
+        -22.2 $t_ok -17.0 $t_sense] {
+    via 3 $x $y
+    rect m4 [expr {$x - 0.15}] -5.0 [expr {$x + 0.15}] $y
+}
+foreach {x y} [list -84.5 $t0_vhi -74.3 $t0_floor -64.1 $t0_vmid -53.9 $t0_vss -43.7 $t0_vss \
+        -28.0 $t0_vss -17.8 $t0_vmid] {
+    set x [expr {$x + 8.6}]
+    rect m4 [expr {$x - 0.24}] $y [expr {$x + 0.24}] -9.3
+    via 3 $x $y
+    lappend plates($y) $x
+}
+foreach {y rail} [list $t0_vss $rail_vss $t0_vmid $rail_vmid $t0_vhi $rail_vhi $t0_floor $rail_floor] {
+    hline $y [tcl::mathfunc::min {*}$plates($y)] $rail
+}
+foreach {x y top rail} [list -70.0 $t7_vhi 48.6 $rail_vhi -39.9 $t7_floor 47.5 $rail_floor \
+        -37.5 $t7_floor 48.6 $rail_floor -6.7 $t7_vss 47.5 $rail_vss] {
+    rect m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $top
+    via 3 $x $y
+    hline $y $x $rail
+}
+
+# rails, with stubs where the runs of the leg join them
+foreach {x ys} [list $rail_hold_b [list 13.96 $t6_hold_b] \
+        $rail_vhi [list $t0_vhi 21.36 $t6_vhi $t7_vhi] \
+        $rail_well [list 23.5 $t6_well] \
+        $rail_floor [list $t0_floor $t_floor 22.85 $t5_floor $t6_floor $t7_floor] \
+        $rail_vmid [list $t0_vmid $t_vmid $t_vmid_p $t3_vmid $t6_vmid] \
+        $rail_vss [list $t0_vss $t_vss 0.86 $t3_vss $t5_vss $t7_vss]] {
+    drop $x $ys
+}
+foreach {x y} [list $rail_vss 0.86 $rail_hold_b 13.96 $rail_vhi 21.36 $rail_floor 22.85 $rail_well 23.5] {
+    hline $y [expr {$x - 0.4}] [expr {$x + 0.4}]
+}
+
+pin vdd m3 -61.7 $t_vdd
+pin vmid m4 $rail_vmid 20.0
+pin vss m4 $rail_vss 20.0
+pin vhi m4 $rail_vhi 20.0
+pin floor m4 $rail_floor 20.0
+pin well m4 $rail_well 30.0
+pin hold_hi_b m4 $rail_hold_b 20.0
+pin hold_hi m4 -79.04 25.0
+pin hold_lo m4 -45.0 25.0
+pin rel m4 -34.5 25.0
+
 # the leg
 load basil_highside -silent
 box values 0 0 0 0
 getcell basil_highside_shifter child 0 0 parent 0 0
 getcell basil_pullup child 0 0 parent 0 0
+getcell basil_clamp child 0 0 parent 0 0
 
 # shifter output to the pull-up gate, FLOOR to the cascode gate, WELL and TOP to the pair
 drop 14.6 [list [at qbp cy] 22.2]
 hline 22.2 14.6 [lindex [gp main] 0]
 drop 1.2 [list [at cdummyl gate] 22.85]
-hline 22.85 1.2 [lindex [gp cascode] 0]
+hline 22.85 $rail_floor [lindex [gp cascode] 0]
 drop 2.0 [list [at cdummyl cy] 23.5]
-hline 23.5 2.0 [at main left]
+hline 23.5 $rail_well [at main left]
 hline $top_mirror 19.0 29.4
+
+# clamp rails to the shifter
+hline $top_mirror $rail_vhi [lindex [sd mdummyl 1] 0]
+hline [expr {$latch + 2.16}] $rail_hold_b 0.35
+hline [expr {$low + 2.57}] $rail_vmid 0.35
+hline [expr {$low + 0.86}] $rail_vss 0.35
 
 pin set m3 0.0 [expr {$low + 0.2}]
 pin rst m3 0.0 [expr {$low - 0.45}]
@@ -364,8 +788,12 @@ pin vhi m4 29.4 20.0
 pin out m4 40.4 17.3
 pin floor m4 1.2 19.0
 pin well m4 2.0 19.5
+pin vdd m3 -61.7 $t_vdd
+pin hold_hi m4 -79.04 25.0
+pin hold_lo m4 -45.0 25.0
+pin rel m4 -34.5 25.0
 
-foreach cell {basil_highside basil_highside_shifter basil_pullup} {
+foreach cell {basil_highside basil_highside_shifter basil_pullup basil_clamp} {
     load $cell
     gds write build/layout/$cell.gds
 }
