@@ -499,71 +499,32 @@ centred -31.97 [expr {$pwell + 5.065}] 0.6 [list \
 box values [u -33.57] [u $pwell] [u -8.57] [u [expr {$pwell + 10.13}]]
 sky130::mvdeep_nwell_draw
 
-# floor decoupling above, each capacitor two 30 x 16.5 um units, since the generator stops at 30 um
-foreach {name x} {floor_cap_high -71.5 floor_cap_low -38.3} {
-    box values [u $x] [u 47.4] [u $x] [u 47.4]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 16.5 ny 2
+# capacitors: the floor decoupling as 30 x 16.5 um units, since the generator stops at 30 um,
+# the high one over the shifter and the low one over the high side; the wake-up capacitors
+# of the high side beside it, of the low side below
+foreach {name x y w l array} {floor_cap_high 3.0 25.6 30 16.5 {ny 2} floor_cap_low -71.5 47.4 30 16.5 {nx 2} \
+        hold_wake_a -84.5 47.4 7 7 {} hold_wake_b -83.5 56.1 7 7 {} vdd_wake_a -64.1 -9.6 7 7 {} \
+        vdd_wake_b -53.9 -9.6 7 7 {} low_wake -43.7 -9.6 7 7 {} vmid_wake_b -28.0 -9.6 7 7 {} \
+        vmid_wake_a -17.8 -9.6 7 7 {}} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l {*}$array
     select cell $name
-    move to [u $x] [u 47.4]
-}
-
-# wake-up capacitors below
-foreach {name x} {hold_wake_a -84.5 hold_wake_b -74.3 vdd_wake_a -64.1 vdd_wake_b -53.9 low_wake -43.7 \
-        vmid_wake_b -28.0 vmid_wake_a -17.8} {
-    box values [u $x] [u -9.6] [u $x] [u -9.6]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 7 l 7
-    select cell $name
-    move to [u $x] [u -9.6]
+    move to [u $x] [u $y]
 }
 select clear
 
 # tracks, bottom up
-set t0_floor -13.0
-set t0_vhi -12.35
-set t0_vmid -11.7
-set t0_vss -11.05
-set t_vss -0.6
-set t_vdd 0.05
-set t_land 0.05
-set t_vmid 2.57
-set t_released 3.22
-set t_rehold 3.87
-set t_sense 4.52
-set t_ok 5.17
-set t_floor 5.82
-set t_vmid_p 9.1
-set t3_vdd_ok 10.4
-set t3_vmid 11.05
-set t3_vmid_ok 11.7
-set t3_vss 13.25
-set t3_steer 14.55
-set t3_ok 15.85
-set t3_bad 16.5
-set t3_land 17.15
-set t3_gate 18.2
-set t3_stack_1 18.85
-set t4_stack_4 22.6
-set t4_stack_2 23.25
-set t4_sink 23.9
-set t5_stack_6 29.55
-set t5_vss 30.2
-set t5_floor 30.85
-set t5_rel 31.5
-set t5_drive 32.15
-set t6_rehold 33.15
-set t6_vhi 33.8
-set t6_down 34.45
-set t6_well 35.1
-set t6_hold 37.35
-set t6_hold_b 38.0
-set t6_floor 38.65
-set t6_vmid 39.3
-set t6_mid 41.0
-set t6_gate 43.25
-set t6_hold_lo 43.9
-set t7_vss 44.55
-set t7_floor 45.2
-set t7_vhi 45.85
+foreach {name y} {
+    t0_vmid -11.7  t0_vss -11.05  t_vss -0.6  t_vdd 0.05  t_land 0.05  t_vmid 2.57  t_released 3.22
+    t_rehold 3.87  t_sense 4.52  t_ok 5.17  t_floor 5.82  t_vmid_p 9.1
+    t3_vdd_ok 10.4  t3_vmid 11.05  t3_vmid_ok 11.7  t3_vss 13.25  t3_steer 14.55  t3_ok 15.85  t3_bad 16.5
+    t3_land 17.15  t3_gate 18.2  t3_stack_1 18.85
+    t4_stack_4 22.6  t4_stack_2 23.25  t4_sink 23.9  t4_floor 24.15  t4_vhi 24.8
+    t5_stack_6 29.55  t5_vss 30.2  t5_floor 30.85  t5_rel 31.5  t5_drive 32.15
+    t6_rehold 33.15  t6_vhi 33.8  t6_down 34.45  t6_well 35.1  t6_hold 37.35  t6_hold_b 38.0  t6_floor 38.65
+    t6_vmid 39.3  t6_mid 41.0  t6_gate 43.25  t6_hold_lo 43.9
+    t7_vss 44.55  t7_floor 45.2  t7_vhi 45.85
+} { set $name $y }
 
 # low side: sources, chains on metal1
 set vss_pins {}
@@ -679,7 +640,7 @@ run $t6_vhi [list [sd stack_switch 0] [sd bad_diode 0] [sd bad_mirror 0] [sd fre
 run $t6_down [list [sd down_top 1]] -29.47
 run $t6_hold [list [sd bad_mirror 1] [gp free_p] [sd hold_n 1] [gp free_n] [gp floor_drive_p]] -79.04
 run $t6_hold_b [list [gp stack_switch] [sd free_p 1] [gp hold_n] [sd free_n 1] [sd down_top 0]] \
-    [list -81.5 $rail_hold_b]
+    [list -84.7 $rail_hold_b]
 
 # well selector
 m1 [sd well_high 1] [sd well_mid 0]
@@ -711,34 +672,40 @@ drop -29.47 [list $t_land $t6_down]
 drop -26.74 [list $t_land $t6_rehold]
 drop -22.2 [list $t_ok $t3_vmid_ok]
 
-# capacitor plates: top plates on metal4 alone, since a via3 over a plate lands on the bottom plate
-foreach {x y} [list -79.04 $t3_land -70.0 $t6_hold_b -58.5 $t_sense -49.5 $t_ok -40.0 $t_released \
-        -22.2 $t_ok -17.0 $t_sense] {
+# capacitor plates: top plates on metal4 alone, since a via3 over a plate lands on the bottom plate;
+# bottom plates by the generator's metal4 strip at the right
+foreach {x y top} [list -58.5 $t_sense -5.0 -49.5 $t_ok -5.0 -40.0 $t_released -5.0 -22.2 $t_ok -5.0 \
+        -17.0 $t_sense -5.0 -79.04 $t6_hold 48.0] {
     via 3 $x $y
-    rect m4 [expr {$x - 0.15}] -5.0 [expr {$x + 0.15}] $y
+    rect m4 [expr {$x - 0.15}] [expr {min($y, $top)}] [expr {$x + 0.15}] [expr {max($y, $top)}]
 }
-foreach {x y} [list -84.5 $t0_vhi -74.3 $t0_floor -64.1 $t0_vmid -53.9 $t0_vss -43.7 $t0_vss \
-        -28.0 $t0_vss -17.8 $t0_vmid] {
+foreach {x y} [list -64.1 $t0_vmid -53.9 $t0_vss -43.7 $t0_vss -28.0 $t0_vss -17.8 $t0_vmid] {
     set x [expr {$x + 8.6}]
     rect m4 [expr {$x - 0.24}] $y [expr {$x + 0.24}] -9.3
     via 3 $x $y
     lappend plates($y) $x
 }
-foreach {y rail} [list $t0_vss $rail_vss $t0_vmid $rail_vmid $t0_vhi $rail_vhi $t0_floor $rail_floor] {
+foreach {y rail} [list $t0_vss $rail_vss $t0_vmid $rail_vmid] {
     hline $y [tcl::mathfunc::min {*}$plates($y)] $rail
 }
-foreach {x y top rail} [list -70.0 $t7_vhi 48.6 $rail_vhi -39.9 $t7_floor 47.5 $rail_floor \
-        -37.5 $t7_floor 48.6 $rail_floor -6.7 $t7_vss 47.5 $rail_vss] {
-    rect m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $top
+foreach {x y top rail} [list -70.0 $t7_floor 48.0 $rail_floor -39.9 $t7_vss 47.6 $rail_vss \
+        -37.5 $t7_floor 48.0 $rail_floor -6.84 $t7_vss 47.6 $rail_vss -75.9 $t7_vhi 47.6 $rail_vhi \
+        -74.9 $t7_floor 56.3 $rail_floor 4.5 $t4_vhi 26.8 $rail_vhi 34.6 $t4_floor 25.8 $rail_floor] {
+    rect m4 [expr {$x - 0.24}] $y [expr {$x + 0.24}] $top
     via 3 $x $y
     hline $y $x $rail
 }
 
+# the upper wake-up capacitor's top plate passes the lower one on the left
+rect m4 -84.85 57.0 -82.9 57.6
+rect m4 -84.85 $t6_hold_b -84.55 57.6
+via 3 -84.7 $t6_hold_b
+
 # rails, with stubs where the runs of the leg join them
 foreach {x ys} [list $rail_hold_b [list 13.96 $t6_hold_b] \
-        $rail_vhi [list $t0_vhi 21.36 $t6_vhi $t7_vhi] \
+        $rail_vhi [list 21.36 $t4_vhi $t6_vhi $t7_vhi] \
         $rail_well [list 23.5 $t6_well] \
-        $rail_floor [list $t0_floor $t_floor 22.85 $t5_floor $t6_floor $t7_floor] \
+        $rail_floor [list $t_floor 22.85 $t4_floor $t5_floor $t6_floor $t7_floor] \
         $rail_vmid [list $t0_vmid $t_vmid $t_vmid_p $t3_vmid $t6_vmid] \
         $rail_vss [list $t0_vss $t_vss 0.86 $t3_vss $t5_vss $t7_vss]] {
     drop $x $ys
@@ -750,7 +717,7 @@ foreach {x y} [list $rail_vss 0.86 $rail_hold_b 13.96 $rail_vhi 21.36 $rail_floo
 pin vdd m3 -61.7 $t_vdd
 pin vmid m4 $rail_vmid 20.0
 pin vss m4 $rail_vss 20.0
-pin vhi m4 $rail_vhi 20.0
+pin vhi m4 $rail_vhi 22.0
 pin floor m4 $rail_floor 20.0
 pin well m4 $rail_well 30.0
 pin hold_hi_b m4 $rail_hold_b 20.0
