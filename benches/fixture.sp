@@ -1,7 +1,6 @@
 * basil with its rails and transducer, powered up with 1 us ramps
 .include driver.sp
 .include ../cells/basil.sp
-.include ../cells/basil_highside.sp
 
 * rails, 1 us ramps, through the board's source resistance
 vvdd vdd_src 0 pwl(0 0 100n 0 1.1u {vdd})

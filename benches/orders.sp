@@ -1,7 +1,6 @@
 * basil under every rail order: rails ramp one after another, each held before the next
 .include driver.sp
 .include ../cells/basil.sp
-.include ../cells/basil_highside.sp
 
 .include rails.sp
 
@@ -20,10 +19,10 @@ rload load 0 20k
 cload load 0 15p
 
 * only what the power-up figures read
-* each leg is probed at its switch, next to its rail: the cascodes are always on, and carry the charge of
-* their own inner node whenever out moves
-.save out vdd_src vmid_src vhi_src i(vvdd) i(vvmid) i(vvhi) i(vload)
-+ @m.xdut.xhigh.xpair.xmain.msky130_fd_pr__pfet_g5v0d10v5[id]
+* the mid and low legs are probed at their switch, next to their rail, since the cascodes are always on and
+* carry the charge of their own inner node whenever out moves; the drawn pull-up is simulated flat, so it is
+* probed at its output and that charge is counted too
+.save out vdd_src vmid_src vhi_src i(vvdd) i(vvmid) i(vvhi) i(vload) i(v.xdut.vpu)
 + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id]
 

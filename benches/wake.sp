@@ -1,5 +1,4 @@
 * basil wake: the clamp and the latches alone, six rail orders at 1 ms ramps, one mismatch sample a run
-.include ../cells/basil_highside.sp
 .include rails.sp
 
 * one-shot outputs at rest, each held low by its pulse driver
@@ -11,7 +10,7 @@ rsetdown set_down 0 5k
 rrstdown rst_down 0 5k
 
 * latches, legs and clamp as the pulser wires them
-xhigh set_up rst_up out vdd vmid vhi 0 floor well hold_hi hold_lo rel basil_highside
+xhigh set_up rst_up out_high vdd vmid vhi 0 floor well hold_hi hold_lo rel basil_highside
 xshiftmid set_mid rst_mid bst gate_mid gate_mid_b bst s bst vmid 0 basil_shifter lin=6 wq=1 wqb=0.42
 xmidsw gate_mid out s bst vmid vhi 0 hold_lo hold_hi basil_midswitch
 xlow set_down rst_down hold_lo out vmid 0 basil_pulldown
@@ -24,6 +23,9 @@ xreln2 gated2 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xrelp3 gated3 rel vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreln3 gated3 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* the drawn leg is simulated flat, so its output current is sensed outside it
+vpu out_high out 0
+
 * estimated wire loads, as in the pulser
 cout out 0 60f
 cgatemid gate_mid s 15f
@@ -35,7 +37,7 @@ rload out 0 20k
 cload out 0 15p
 
 .save vhi s rel vmid xhigh.gate gate_mid xlow.drive
-+ @m.xhigh.xpair.xmain.msky130_fd_pr__pfet_g5v0d10v5[id]
++ i(vpu)
 + @m.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id]
 
@@ -52,7 +54,7 @@ foreach rail_order 1 2 3 4 5 6
   tran 10n $&stop_time 0 0.2u
 
   * no leg may conduct at any time: no command ever arrives
-  let legs = abs(@m.xhigh.xpair.xmain.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let legs = abs(i(vpu))
   let other_leg = abs(@m.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id])
   let legs = (legs + other_leg + abs(legs - other_leg)) / 2
   let other_leg = abs(@m.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id])

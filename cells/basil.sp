@@ -11,8 +11,9 @@ xosup up_m mid_m down_m set_up rst_up vmid vss basil_oneshot
 xosmid mid_m up_m down_m set_mid rst_mid vmid vss basil_oneshot
 xosdown down_m up_m mid_m set_down rst_down vmid vss basil_oneshot
 
-* high-side leg
-xhigh set_up rst_up out vdd vmid vhi vss floor well hold_hi hold_lo rel basil_highside
+* high-side leg, simulated flat once drawn, so its output current is sensed here
+xhigh set_up rst_up out_high vdd vmid vhi vss floor well hold_hi hold_lo rel basil_highside
+vpu out_high out 0
 
 * mid switch and its latch
 * smaller variant, so each flip draws little charge from BST
