@@ -43,7 +43,7 @@ make test                    # tests of the figure scripts
 
 `make rx`, `make powerup`, `make startup` and `make clamp` run the other benches at typical (`CORNER=slow_hot` picks another corner), `make signoff` runs every check, and `make plots` redraws the datasheet's curves. CI runs `.ci/run`.
 
-`make layout` draws the high-side leg with Magic into `build/layout` (the shifter and the pull-up pair so far; the clamp region follows), and `signoff run signoff/basil_highside.toml --only drawn` checks its DRC and LVS. No layout file is committed.
+`make layout` draws the high-side leg with Magic into `build/layout` (the shifter, the clamp and the pull-up pair), and `signoff run signoff/basil_highside.toml --only drawn` checks its DRC and LVS. No layout file is committed.
 
 ## Layout of the repository
 
