@@ -380,7 +380,7 @@ pin out m4 40.4 17.3
 # power-on clamp
 load basil_clamp -silent
 
-# rails down its right side, reaching the shifter's runs
+# rails at the right edge
 set rail_hold_b -4.8
 set rail_vhi -4.1
 set rail_well -3.4
@@ -388,7 +388,7 @@ set rail_floor -2.7
 set rail_vmid -2.0
 set rail_vss -1.3
 
-# detectors, low-side latch and outputs: nmos in the substrate, rings apart
+# low-side nmos in the substrate
 set r1 0.765
 centred -60.0 $r1 0.6 [list \
     vdd_sense $nmos 0.42 1 1 {} \
@@ -408,7 +408,7 @@ centred -60.0 $r1 0.6 [list \
     vmid_keep_n $nmos 0.42 1 1 {} \
     vmid_chain_2 $nmos 0.42 0.5 1 {}]
 
-# their pmos on VMID, offset so that no two stubs meet between the rows
+# low-side pmos on VMID, offset so that no two stubs between the rows meet
 set r2 6.4
 row -61.8 $r2 0 [list \
     vdd_keep_p $pmos 0.42 10 1 {} \
@@ -421,7 +421,7 @@ row -29.8 $r2 0 [list \
     vmid_keep_p $pmos 0.42 10 1 {} \
     vmid_inv_p $pmos 2 0.5 1 {}] 4.02
 
-# the chain's upper nmos has its body on its source: own p-well, deep n-well on VMID
+# the chain's upper nmos has its body on its source, so it has a p-well and a deep n-well of its own
 place vmid_chain_1 $nmos 0.42 0.5 1 -13.6 [expr {$r2 + 0.835}]
 box values [u -15.2] [u [expr {$r2 - 0.765}]] [u -9.87] [u [expr {$r2 + 4.785}]]
 sky130::mvdeep_nwell_draw
@@ -444,7 +444,7 @@ centred -81.0 $r3 0.6 [list \
     detect_ref $nmos 0.42 2 1 {} \
     tail $nmos 0.42 4 1 {}]
 
-# taps: thin-oxide units between dummies, each on an n-well of its own
+# taps, each on its own n-well, between dummies
 set r4 19.5
 row -82.7 $r4 1.85 [list \
     tdummy_l pfet_01v8_lvt 0.84 8 1 {} \
@@ -469,7 +469,7 @@ row -82.0 $r5 3.0 [list \
     sink_switch $pmos 2 0.5 1 {} \
     floor_drive_cascode $pmos 2 0.5 1 {}]
 
-# high side: pmos on WELL against the rings of two isolated p-wells, whose deep n-wells are on WELL
+# high side on WELL around two isolated p-wells
 set r6 32.85
 set pwell [expr {$r6 + 1.8}]
 row -81.0 $r6 0 [list \
@@ -489,7 +489,7 @@ row -42.99 $r6 0 [list \
     well_mid $pmos 4 0.5 1 {} \
     floor_drive_p $pmos 2 0.5 1 {}] 6.02
 
-# floor switch: both bodies on the middle node, in a p-well and deep n-well of its own
+# floor switch in a deep n-well of its own
 centred -31.97 [expr {$pwell + 5.065}] 0.6 [list \
     floor_a $nmos 5 0.5 4 {} \
     floor_b $nmos 5 0.5 4 {} \
@@ -499,9 +499,7 @@ centred -31.97 [expr {$pwell + 5.065}] 0.6 [list \
 box values [u -33.57] [u $pwell] [u -8.57] [u [expr {$pwell + 10.13}]]
 sky130::mvdeep_nwell_draw
 
-# capacitors: the floor decoupling as 30 x 16.5 um units, since the generator stops at 30 um,
-# the high one over the shifter and the low one over the high side; the wake-up capacitors
-# of the high side beside it, of the low side below
+# capacitors, the floor ones as 30 x 16.5 um units because the generator stops at 30 um
 foreach {name x y w l array} {floor_cap_high 3.0 25.6 30 16.5 {ny 2} floor_cap_low -71.5 47.4 30 16.5 {nx 2} \
         hold_wake_a -84.5 47.4 7 7 {} hold_wake_b -83.5 56.1 7 7 {} vdd_wake_a -64.1 -9.6 7 7 {} \
         vdd_wake_b -53.9 -9.6 7 7 {} low_wake -43.7 -9.6 7 7 {} vmid_wake_b -28.0 -9.6 7 7 {} \
@@ -526,7 +524,7 @@ foreach {name y} {
     t7_vss 44.55  t7_floor 45.2  t7_vhi 45.85
 } { set $name $y }
 
-# low side: sources, chains on metal1
+# low-side sources and chains
 set vss_pins {}
 foreach {name i} {vdd_sense 0 vdd_keep_n 1 vdd_inv_n 0 rehold_vdd 1 low_clear_vdd 0 low_keep_n 1 \
         hold_lo_n 0 rel_n 1 low_clear_vmid 1 rehold_vmid 0 vmid_inv_n 1 vmid_keep_n 0 vmid_chain_2 1} {
@@ -575,7 +573,7 @@ foreach name {down_cascode rehold_cascode_n} {
     patch $x $t_land
 }
 
-# window: tail current steered by the pairs to bad or ok
+# window
 m1 [sd detect_vmid 1] [sd detect_vdd 0]
 m1 [sd detect_vdd 1] [sd detect_ref 0]
 run $t3_bad [list [sd bad_cascode 0] [sd upper_vmid 1] [sd lower_tap 1] [sd detect_ref 1]]
@@ -600,7 +598,7 @@ foreach name {ok_cascode bad_cascode} {
     patch $x $t3_land
 }
 
-# taps and stacks: sources on their wells, drains on their gates, chained on metal2
+# taps and stacks chained on metal2
 set taps {tdummy_l tap_5 tap_4 tap_3 tap_2 tap_1 tdummy_r}
 set units {sdummy_l stack_6 stack_5 stack_4 stack_3 stack_2 stack_1 sdummy_r}
 foreach name [concat $taps $units sink_switch floor_drive_cascode] { strap $name }
@@ -672,8 +670,7 @@ drop -29.47 [list $t_land $t6_down]
 drop -26.74 [list $t_land $t6_rehold]
 drop -22.2 [list $t_ok $t3_vmid_ok]
 
-# capacitor plates: top plates on metal4 alone, since a via3 over a plate lands on the bottom plate;
-# bottom plates by the generator's metal4 strip at the right
+# capacitor plates, the top ones on metal4 alone because a via3 there would land on the bottom plate
 foreach {x y top} [list -58.5 $t_sense -5.0 -49.5 $t_ok -5.0 -40.0 $t_released -5.0 -22.2 $t_ok -5.0 \
         -17.0 $t_sense -5.0 -79.04 $t6_hold 48.0] {
     via 3 $x $y
@@ -701,7 +698,7 @@ rect m4 -84.85 57.0 -82.9 57.6
 rect m4 -84.85 $t6_hold_b -84.55 57.6
 via 3 -84.7 $t6_hold_b
 
-# rails, with stubs where the runs of the leg join them
+# rails and their joins to the leg
 foreach {x ys} [list $rail_hold_b [list 13.96 $t6_hold_b] \
         $rail_vhi [list 21.36 $t4_vhi $t6_vhi $t7_vhi] \
         $rail_well [list 23.5 $t6_well] \
