@@ -68,7 +68,7 @@ foreach rail_index 1 2 3
       alterparam transmit=$&transmit
       reset
       save out vdd vmid vhi up mid down xdut.floor vvdd#branch vvmid#branch vvhi#branch vload#branch
-      + @m.xdut.xhigh.xpair.xcasc.msky130_fd_pr__pfet_g5v0d10v5[id]
+      + @r.xdut.rpu[i]
       + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
       + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
       tran 1n 10u 0 10n
@@ -76,7 +76,7 @@ foreach rail_index 1 2 3
       let ivmid = -i(vvmid)
       let ivhi = -i(vvhi)
       let iload = i(vload)
-      let ipu = -@m.xdut.xhigh.xpair.xcasc.msky130_fd_pr__pfet_g5v0d10v5[id]
+      let ipu = @r.xdut.rpu[i]
       let imid = -@m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
       let ipd = @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
       let floor = v(xdut.floor)
