@@ -1,8 +1,8 @@
 CONFIG := signoff/basil.toml
 CORNER := tt
-BENCHES := tx rx powerup startup clamp soa brownout runt
+BENCHES := tx rx powerup startup wake clamp window soa brownout runt
 
-.PHONY: setup test signoff plots layout $(BENCHES)
+.PHONY: setup test signoff plots layout crossings $(BENCHES)
 
 setup:
 	python3 -m pip install --quiet -r requirements.txt
@@ -27,3 +27,16 @@ layout:
 	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/basil_highside.tcl < /dev/null
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
+
+# each block's shortest bench once at the crossings of the ranges, outside CI; results go to doc/crossings.md
+CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_passives_low,fast_passives_high
+CROSSING_BENCHES := tx clamp window
+
+crossings: layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/basil_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 \
+	        --out build/crossings/$$bench | tee build/crossings/$$bench.log; \
+	done
+	signoff sim crossings/basil_highside_crossings.toml leg --corner $(CROSSINGS) -j 2 \
+	    --out build/crossings/leg | tee build/crossings/leg.log
