@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it, each hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. They worked by reading and hand calculation, and nothing was simulated at that stage. A second reading of the plan against the specification added DR-12 to DR-15, and the measured first cut and a reading of the changed clamp plan added DR-16 to DR-22, of which the clamp's are listed here. Each finding below is fixed in the design or listed as open, and names the bench, figure or test that covers it.
+The plan was read before any design work by reviewers who had no part in it, each hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. They worked by reading and hand calculation, and nothing was simulated at that stage. A second reading of the plan against the specification added DR-12 to DR-15, and the measured first cut and a reading of the changed clamp plan added DR-16 to DR-22. Each finding below is fixed in the design or listed as open, and names the bench, figure or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - DR-10
      - Eighteen runs of several milliseconds at a 10 ns step take CI past 30 minutes.
      - moderate
-     - A maximum step of 0.2 us through the 1 ms ramps (at 1 us a latch could jump state within one step), a tight truncation-error bound, and only the nodes that the figures need are saved.
+     - A maximum step of 0.2 us through the 1 ms ramps of the whole pulser, and 1 us for the clamp and latches alone, each with trtol = 1 and reltol = 1e-4, under which the states and leg currents agree with runs at 0.1 us; only the nodes that the figures need are saved.
      - the duration that each CI run prints
    * - DR-11
      - The pull-down's on path has no shifter, so at the fast corner it trails the mid switch's turn-off by only 0.2 to 0.6 ns.
@@ -85,18 +85,33 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - DR-15
      - The detector's wake-up state is set by charge only while its capacitor current exceeds the device currents; at 1 ms ramps that is 5 nA, so mismatch can decide the state, yet the mismatch samples run only at 1 us.
      - moderate
-     - The 50 samples are to run at 1 ms ramps as well.
-     - startup at 1 ms ramps, not built yet (listed as pending)
+     - The clamp and latches alone run the six orders at 1 ms ramps over the same 50 samples at slow and fast, and every latch must wake held with no leg on.
+     - wake, state_ok (project row startup_slow_ramps)
    * - DR-16
      - The diode chain that blocks the release above VHI - VMID of about 5.3 V leaks 21.6 uA at fast 70 C and trips below 5.0 V there, so no VMID-last order releases at fast.
      - serious
      - The chain is removed. Five low-threshold units across the middle of the FLOOR stack give taps at 7/15 and 8/15 of VHI, and the stack's own current, steered through pairs on VMID and the taps, decides the high-side hold latch; the release cuts the stacks off.
      - window, window_low and window_high (0.025 to 0.04 of VHI, 50 samples); rx, iq_ua at fast
+   * - DR-17
+     - With VHI at 10 V and VMID at 0 V, a gate tied to VMID that faces the high side sees up to VHI: the shifter's input cascodes read 9.0 V gate to drain in the soa bench.
+     - serious
+     - FLOOR stays between VHI - 5.5 V and 5.5 V before release, and the shifter's input cascodes take their gate from a port of their own, tied to FLOOR in the high-side leg.
+     - soa, vgd_v over the six rail orders
    * - DR-18
      - After release, VMID sagging to 2.5 V at fast pulls FLOOR down through the closed switch, and the high side sees 7.5 V until the VMID detector clears near 1 V.
      - serious
      - Open. A capacitor into the hold latch was tried and does not re-hold it (two attempts recorded in the notes), and the detectors' re-hold path loses to the latch while VMID returns.
-     - brownout bench, not built yet (listed as pending)
+     - brownout, floor_peak_v and floor_over_us for a VMID drop and sag
+   * - DR-19
+     - The generator's PMOS guard ring is the n-well tap, so a ring on VHI joins WELL to VHI, and with VMID first the selector's VMID branch feeds WELL into a VHI source that sinks.
+     - serious
+     - Every high-side guard ring of the drawn leg is on WELL.
+     - LVS of the drawn leg, and the planted layout fault pullup_ring_on_vhi that LVS must catch; powerup on the extracted leg
+   * - DR-20
+     - The first cut counted rails valid at its detector thresholds and counted the mid switch as a leg until then, so settling was judged below the specification's ranges and legs off flagged the mid switch charging the load after release.
+     - moderate
+     - Rails valid, the release floor, legs off, settling and shoot-through follow the architecture's definitions in one measurement module that powerup and startup share. Each schematic leg is probed at its switch next to its rail, since the cascodes are always on and carry their inner node's charge when OUT moves; the drawn pull-up is probed at the metal run to the output bus.
+     - powerup and startup; tests of the definitions with known answers
    * - DR-21
      - A 1 pF capacitive tap leaking 10 pA at fast 70 C moves 0.5 V in 50 ms of VHI alone.
      - moderate
