@@ -1,7 +1,6 @@
 * basil brownout: each rail dropped or sagged and restored, in receive and in transmit
 .include driver.sp
 .include ../cells/basil.sp
-.include ../cells/basil_highside.sp
 
 * each rail's level at the bottom of the event: 1 untouched, 0.5 sagged, 0 dropped
 .param level_vdd=1 level_vmid=1 level_vhi=1 transmit=0

@@ -1,4 +1,4 @@
-* rails ramped one after another in one of six orders, each held before the next
+* rails ramped one after another in one of six orders, each held before the next, or all together in order 0
 .param order=1 ramp=1e-6 hold=3e-6 lead=0.1e-6
 .param pos_vdd={order<=2 ? 0 : order==3 ? 1 : order==4 ? 2 : order==5 ? 1 : 2}
 .param pos_vmid={order==1 ? 1 : order==2 ? 2 : order<=4 ? 0 : order==5 ? 2 : 1}

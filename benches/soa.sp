@@ -1,26 +1,13 @@
 * basil soa: device stress over the transmit burst and the six rail orders
 .include driver.sp
 .include ../cells/basil.sp
-.include ../cells/basil_highside.sp
 
-* case 0 is the burst of the tx bench, cases 1 to 6 the rail orders
-.param case=0 ramp=1e-6 hold=3e-6 lead=0.1e-6
-.param burst={case==0 ? 1 : 0}
-.param pos_vdd={case<=2 ? 0 : case==3 ? 1 : case==4 ? 2 : case==5 ? 1 : 2}
-.param pos_vmid={case==0 ? 0 : case==1 ? 1 : case==2 ? 2 : case<=4 ? 0 : case==5 ? 2 : 1}
-.param pos_vhi={case==0 ? 0 : case==1 ? 2 : case==2 ? 1 : case==3 ? 2 : case==4 ? 1 : 0}
-.param slot={ramp+hold}
+* order 0 ramps every rail together for the burst of the tx bench, orders 1 to 6 are the rail orders
+.include rails.sp
+.param burst={order==0 ? 1 : 0}
 
 * the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
 .option trtol=1
-
-* rails from sources that sink as well as source, through the board's source resistance
-vvdd vdd_src 0 pwl(0 0 {lead+pos_vdd*slot} 0 {lead+pos_vdd*slot+ramp} {vdd})
-vvmid vmid_src 0 pwl(0 0 {lead+pos_vmid*slot} 0 {lead+pos_vmid*slot+ramp} {vmid})
-vvhi vhi_src 0 pwl(0 0 {lead+pos_vhi*slot} 0 {lead+pos_vhi*slot+ramp} {vhi})
-rvdd vdd_src vdd 1
-rvmid vmid_src vmid 1
-rvhi vhi_src vhi 1
 
 * sequencer: the tx burst, or held in reset (mid whenever vdd is up) through the rail orders
 .param idle={burst ? 0 : vdd}
@@ -51,7 +38,7 @@ shell sh -c "grep -E '^ *[0-9]+ : m[.]' soa_listing.txt > soa_devices.txt; rm -f
 
 * every node voltage of each case, no device internals
 foreach run_case 0 1 2 3 4 5 6
-  alterparam case=$run_case
+  alterparam order=$run_case
   reset
   save nointernals
   if $run_case eq 0
