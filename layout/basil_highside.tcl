@@ -295,12 +295,14 @@ run [expr {$floor_row + 2.73}] [list [sd firstn 0] [gp secondn] [gp qbn]] {13.0}
 run [expr {$floor_row + 3.38}] [list [gp latchxn] [sd latchxbn 0] [gp firstn]] {10.0}
 run [expr {$floor_row + 3.38}] [list [sd secondn 0] [gp qn]] {16.0}
 
-# low side: chains on metal1, gates on VMID, SET and RST from the lower poly contacts
+# low side: chains on metal1, tails on VMID, cascodes on FLOOR, SET and RST from the lower poly contacts
 m1 [sd settail 1] [sd setin 0]
 m1 [sd setin 1] [sd setcasc 0]
 m1 [sd rstcasc 1] [sd rstin 0]
 m1 [sd rstin 1] [sd rsttail 0]
-run [expr {$low + 2.57}] [list [gp settail] [gp setcasc] [gp rstcasc] [gp rsttail]] {0.0}
+run [expr {$low + 2.57}] [list [gp settail]] {0.0}
+run [expr {$low + 4.7}] [list [gp rsttail]] {0.5}
+run [expr {$low + 2.57}] [list [gp setcasc] [gp rstcasc]]
 run [expr {$low + 0.86}] [list [ring settail] [sd settail 0] [sd rsttail 1]] {0.0}
 foreach {name y} [list setin [expr {$low + 0.2}] rstin [expr {$low - 0.45}]] {
     lassign [gp $name] x gate
@@ -314,6 +316,8 @@ stack [ring cdummyl]
 stack {0.37 10.3} 2
 hline 10.3 0.37 2.0
 drop 1.2 [list [expr {$floor_row + 0.15}] [at cdummyl gate]]
+drop 0.5 [list [expr {$low + 2.57}] [expr {$low + 4.7}]]
+drop 12.39 [list [expr {$low + 2.57}] [expr {$floor_row + 0.15}]]
 drop 2.0 [list 10.3 [at cdummyl cy]]
 drop [lindex [sd setcascd 1] 0] [list [expr {$low + 3.4}] [at setcascd cy]]
 drop [lindex [sd rstcascd 1] 0] [list [expr {$low + 4.05}] [at rstcascd cy]]
