@@ -41,7 +41,7 @@ rload out 0 20k
 cload out 0 15p
 
 .save vhi s rel vmid xhigh.gate gate_mid xlow.drive
-+ @r.rpu[i]
++ @rpu[i]
 + @m.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id]
 
@@ -58,7 +58,7 @@ foreach rail_order 1 2 3 4 5 6
   tran 10n $&stop_time 0 1u
 
   * no leg may conduct at any time: no command ever arrives
-  let legs = abs(@r.rpu[i])
+  let legs = abs(@rpu[i])
   let other_leg = abs(@m.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id])
   let legs = (legs + other_leg + abs(legs - other_leg)) / 2
   let other_leg = abs(@m.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id])
