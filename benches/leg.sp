@@ -20,7 +20,7 @@ vset set_cmd 0 pwl(0 0 {set_at} 0 {set_at+edge} {vmid} {set_at+width} {vmid} {se
 xresetdrv reset_cmd rst vmid 0 pulse_driver
 xsetdrv set_cmd set vmid 0 pulse_driver
 
-xdut set rst out vdd vmid vhi 0 floor well hold_hi hold_lo rel basil_highside
+xdut set rst out vdd vmid vhi vhi 0 floor well hold_hi hold_lo rel basil_highside
 
 * transducer returned to VMID
 rload out vmid 20k

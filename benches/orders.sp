@@ -20,9 +20,8 @@ rload load 0 20k
 cload load 0 15p
 
 * only what the power-up figures read
-* the mid and low legs are probed at their switch, next to their rail, since the cascodes are always on and
-* carry the charge of their own inner node whenever out moves; the drawn pull-up is simulated flat, so it is
-* probed at its output and that charge is counted too
+* each leg is probed at its switch, next to its rail: the cascodes are always on, and carry the charge of
+* their own inner node whenever out moves; the drawn pull-up is read at its own vhi run
 .save out vdd_src vmid_src vhi_src i(vvdd) i(vvmid) i(vvhi) i(vload) @r.xdut.rpu[i]
 + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id]

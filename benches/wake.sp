@@ -14,7 +14,7 @@ rsetdown set_down 0 5k
 rrstdown rst_down 0 5k
 
 * latches, legs and clamp as the pulser wires them
-xhigh set_up rst_up out_high vdd vmid vhi 0 floor well hold_hi hold_lo rel basil_highside
+xhigh set_up rst_up out vdd vmid vhi vhi_pullup 0 floor well hold_hi hold_lo rel basil_highside
 xshiftmid set_mid rst_mid bst gate_mid gate_mid_b bst s bst vmid vmid 0 basil_shifter lin=6 wq=1 wqb=0.42
 xmidsw gate_mid out s bst vmid vhi 0 hold_lo hold_hi floor basil_midswitch
 xlow set_down rst_down hold_lo out vmid 0 basil_pulldown
@@ -27,8 +27,8 @@ xreln2 gated2 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xrelp3 gated3 rel vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreln3 gated3 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* metal run to the output bus, as in the pulser; its current is the pull-up's
-rpu out_high out sky130_fd_pr__res_generic_m4 w=4 l=40
+* the pull-up pair's own vhi run, as in the pulser; its current is the pull-up's
+rpu vhi vhi_pullup sky130_fd_pr__res_generic_m4 w=4 l=40
 
 * estimated wire loads, as in the pulser
 cout out 0 60f

@@ -12,7 +12,7 @@ xosmid mid_m up_m down_m set_mid rst_mid vmid vss basil_oneshot
 xosdown down_m up_m mid_m set_down rst_down vmid vss basil_oneshot
 
 * high-side leg
-xhigh set_up rst_up out_high vdd vmid vhi vss floor well hold_hi hold_lo rel basil_highside
+xhigh set_up rst_up out vdd vmid vhi vhi_pullup vss floor well hold_hi hold_lo rel basil_highside
 
 * mid switch and its latch
 * smaller variant, so each flip draws little charge from BST
@@ -23,8 +23,8 @@ xmidsw gate_mid out s bst vmid vhi vss hold_lo hold_hi floor basil_midswitch
 xlow set_down rst_down hold_lo out vmid vss basil_pulldown
 
 * estimated wire loads
-* metal-4 run from the drawn leg to the output bus, 40 um by 4 um; its current is the pull-up's
-rpu out_high out sky130_fd_pr__res_generic_m4 w=4 l=40
+* metal-4 run from the vhi pad to the pull-up pair, 40 um by 4 um; its current is the pull-up's
+rpu vhi vhi_pullup sky130_fd_pr__res_generic_m4 w=4 l=40
 cout out vss 60f
 cgatemid gate_mid s 15f
 chold hold_lo vss 20f
