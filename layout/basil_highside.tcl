@@ -733,14 +733,14 @@ getcell basil_highside_shifter child 0 0 parent 0 0
 getcell basil_pullup child 0 0 parent 0 0
 getcell basil_clamp child 0 0 parent 0 0
 
-# shifter output to the pull-up gate, FLOOR to the cascode gate, WELL and TOP to the pair
+# shifter output to the pull-up gate, FLOOR to the cascode gate, WELL to the pair
+# the pair's sources stay off VHI, because the pulser joins them through their own run from the pad
 drop 14.6 [list [at qbp cy] 22.2]
 hline 22.2 14.6 [lindex [gp main] 0]
 drop 1.2 [list [at cdummyl gate] 22.85]
 hline 22.85 $rail_floor [lindex [gp cascode] 0]
 drop 2.0 [list [at cdummyl cy] 23.5]
 hline 23.5 $rail_well [at main left]
-hline $top_mirror 19.0 29.4
 
 # clamp rails to the shifter
 hline $top_mirror $rail_vhi [lindex [sd mdummyl 1] 0]
@@ -752,7 +752,8 @@ pin set m3 0.0 [expr {$low + 0.2}]
 pin rst m3 0.0 [expr {$low - 0.45}]
 pin vmid m3 0.0 [expr {$low + 2.57}]
 pin vss m3 0.0 [expr {$low + 0.86}]
-pin vhi m4 29.4 20.0
+pin vhi m4 19.0 20.0
+pin vhi_pullup m4 29.4 20.0
 pin out m4 40.4 17.3
 pin floor m4 1.2 19.0
 pin well m4 2.0 19.5
