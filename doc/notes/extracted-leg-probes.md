@@ -1,5 +1,7 @@
 # Benches probed devices inside the drawn leg
 
-Once the whole pulser was simulated on the extracted high-side leg, tx stopped with "no such vector ipu". The bench read the pull-up cascode's drain current by its hierarchical name, which the flat extracted netlist does not keep, and the power-up and wake benches read the pull-up switch the same way. A 0 V source between the leg's output and OUT now senses the pull-up current in the pulser netlist, and the wake bench, which places the leg itself, has its own. Unlike the switch current it includes the charge of the pair's inner node and output junctions while OUT moves.
+Once the whole pulser was simulated on the extracted high-side leg, tx stopped with "no such vector ipu". The bench read the pull-up cascode's drain current by its hierarchical name, which the flat extracted netlist does not keep, and the power-up and wake benches read the pull-up switch the same way.
 
-The clamp and window benches place basil_clamp alone, and with basil_highside listed in its place signoff reports "unknown subckt ... basil_clamp". Listing basil_clamp again as a leaf of its own, with no layout, lets the clamp bench run on the schematic (hold_ok = 1 at tt). This stays open.
+A first fix read the pull-up at a kit metal-4 resistor between the leg's output and OUT. At the output, though, the current also carries the charge of the leg's own output node whenever the other legs move OUT, and the 1 ms power-up runs read 30 uA there while the mid switch lifted OUT after release, with the pull-up off. The pull-up pair now has its own VHI rail in the drawn leg (port vhi_pullup), joined to VHI at the top level through the kit metal-4 resistor that estimates its run from the pad, and the benches read the pull-up's current there. The same power-up run then read 2.7 uA at most.
+
+The clamp and window benches place basil_clamp alone, so basil_clamp stays listed as a leaf of its own with no layout, and those benches run on its schematic.
