@@ -40,7 +40,9 @@ xbufmid mid_in mid vdd 0 seq_buffer
 xbufdown down_in down vdd 0 seq_buffer
 
 * pulser and transducer
-xdut up mid down out vdd vmid vhi 0 basil
+xdut up mid down out vdd vmid vhi vhi_pullup 0 basil
+* the pull-up pair's own vhi pin, tied to vhi on the board; its current is the pull-up's
+vpullup vhi vhi_pullup 0
 vload out load 0
 rload load 0 20k
 cload load 0 15p
@@ -67,7 +69,7 @@ foreach rail_index 1 2 3
       alterparam transmit=$&transmit
       reset
       save out vdd vmid vhi up mid down xdut.floor vvdd#branch vvmid#branch vvhi#branch vload#branch
-      + @r.xdut.rpu[i]
+      + i(vpullup)
       + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
       + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
       tran 1n 10u 0 10n
@@ -75,7 +77,7 @@ foreach rail_index 1 2 3
       let ivmid = -i(vvmid)
       let ivhi = -i(vvhi)
       let iload = i(vload)
-      let ipu = @r.xdut.rpu[i]
+      let ipu = i(vpullup)
       let imid = -@m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
       let ipd = @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
       let floor = v(xdut.floor)

@@ -10,8 +10,14 @@ rvdd vdd_src vdd 1
 rvmid vmid_src vmid 1
 rvhi vhi_src vhi 1
 
+* gear integration: with trapezoidal steps the current of the pull-up's own vhi pin rang at tens of
+* microamperes for many steps after each turn-off, read as leg current
+.option method=gear
+
 * pulser and transducer
-xdut up mid down out vdd vmid vhi 0 basil
+xdut up mid down out vdd vmid vhi vhi_pullup 0 basil
+* the pull-up pair's own vhi pin, tied to vhi on the board; its current is the pull-up's
+vpullup vhi vhi_pullup 0
 vload out load 0
 rload load 0 20k
 cload load 0 15p

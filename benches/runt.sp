@@ -46,11 +46,11 @@ foreach steady_level 0 1 2
     reset
     save out vdd vmid vhi up mid down
     + xdut.set_up xdut.rst_up xdut.set_mid xdut.rst_mid xdut.set_down xdut.rst_down
-    + @r.xdut.rpu[i]
+    + i(vpullup)
     + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
     + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
     tran 0.1n 3.75u 0 2n
-    let ipu = @r.xdut.rpu[i]
+    let ipu = i(vpullup)
     let imid = -@m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
     let ipd = @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
     let set_up = v(xdut.set_up)

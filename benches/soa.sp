@@ -23,7 +23,9 @@ xbufmid mid_in mid vdd 0 seq_buffer
 xbufdown down_in down vdd 0 seq_buffer
 
 * pulser and transducer
-xdut up mid down out vdd vmid vhi 0 basil
+xdut up mid down out vdd vmid vhi vhi_pullup 0 basil
+* the pull-up pair's own vhi pin, tied to vhi on the board; its current is the pull-up's
+vpullup vhi vhi_pullup 0
 vload out load 0
 rload load 0 20k
 cload load 0 15p

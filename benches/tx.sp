@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save out vdd vmid vhi up mid down xdut.bst xdut.s vvdd#branch vvmid#branch vvhi#branch vload#branch
-+ @r.xdut.rpu[i]
++ i(vpullup)
 + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.05n 5.1u 0 0.5n
@@ -27,7 +27,7 @@ let ivdd = -i(vvdd)
 let ivmid = -i(vvmid)
 let ivhi = -i(vvhi)
 let iload = i(vload)
-let ipu = @r.xdut.rpu[i]
+let ipu = i(vpullup)
 let imid = -@m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
 let ipd = @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
 let bst = v(xdut.bst)

@@ -4,6 +4,9 @@
 * the release steps floor and kicks every floating latch, and at the default truncation-error bound
 * a long step there lands the latches on a wrong state
 .option trtol=1 reltol=1e-4
+* gear integration: with trapezoidal steps the current of the pull-up's own vhi pin rang at tens of
+* microamperes for many steps after each turn-off, read as leg current
+.option method=gear
 
 * one-shot outputs at rest, each held low by its pulse driver
 rsetup set_up 0 5k
@@ -27,8 +30,8 @@ xreln2 gated2 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xrelp3 gated3 rel vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreln3 gated3 rel 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* the pull-up pair's own vhi run, as in the pulser; its current is the pull-up's
-rpu vhi vhi_pullup sky130_fd_pr__res_generic_m4 w=4 l=40
+* the pull-up pair's own vhi pin, tied to vhi as on the board; its current is the pull-up's
+vpullup vhi vhi_pullup 0
 
 * estimated wire loads, as in the pulser
 cout out 0 60f
@@ -41,7 +44,7 @@ rload out 0 20k
 cload out 0 15p
 
 .save vhi s rel vmid xhigh.gate gate_mid xlow.drive
-+ @rpu[i]
++ i(vpullup)
 + @m.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id]
 
@@ -58,7 +61,7 @@ foreach rail_order 1 2 3 4 5 6
   tran 10n $&stop_time 0 1u
 
   * no leg may conduct at any time: no command ever arrives
-  let legs = abs(@rpu[i])
+  let legs = abs(i(vpullup))
   let other_leg = abs(@m.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id])
   let legs = (legs + other_leg + abs(legs - other_leg)) / 2
   let other_leg = abs(@m.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id])

@@ -1,5 +1,5 @@
 * the whole pulser
-.subckt basil up mid down out vdd vmid vhi vss
+.subckt basil up mid down out vdd vmid vhi vhi_pullup vss
 
 * translators
 xtup up mid down rel up_m vdd vmid vss basil_translator
@@ -23,8 +23,6 @@ xmidsw gate_mid out s bst vmid vhi vss hold_lo hold_hi floor basil_midswitch
 xlow set_down rst_down hold_lo out vmid vss basil_pulldown
 
 * estimated wire loads
-* metal-4 run from the vhi pad to the pull-up pair, 40 um by 4 um; its current is the pull-up's
-rpu vhi vhi_pullup sky130_fd_pr__res_generic_m4 w=4 l=40
 cout out vss 60f
 cgatemid gate_mid s 15f
 chold hold_lo vss 20f

@@ -8,7 +8,7 @@ RECORD = {
     "vdd": ("vdd_src", 1), "vmid": ("vmid_src", 1), "vhi": ("vhi_src", 1), "out": ("out", 1),
     "ivdd": ("vvdd#branch", -1), "ivmid": ("vvmid#branch", -1), "ivhi": ("vvhi#branch", -1),
     "iload": ("vload#branch", 1),
-    "ipu": ("@r.xdut.rpu[i]", 1),
+    "ipu": ("vpullup#branch", 1),
     "imid": ("@m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]", -1),
     "ipd": ("@m.xdut.xlow.xpd.msky130_fd_pr__nfet_g5v0d10v5[id]", 1),
 }
