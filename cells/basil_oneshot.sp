@@ -1,20 +1,9 @@
-* current-starved one-shot: delayed set pulse on a rising command, prompt reset pulse otherwise
+* current-starved one-shot: set pulse after a starved delay on a rising command, reset pulse on a falling one
 .subckt basil_oneshot cmd other_a other_b set rst vmid vss
 
-* falling edge taps of cmd
+* rising edge taps of the other legs
 * tap stages 0.42/1 n, 0.84/1 p: about 0.3 ns each with a centred threshold
 * the two middle stages at l=2 widen each trigger to about 1.5 ns, so the request latch always regenerates
-xcmd1n cmd1 cmd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcmd1p cmd1 cmd vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcmd2n cmd2 cmd1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcmd2p cmd2 cmd1 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcmd3n cmd3 cmd2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcmd3p cmd3 cmd2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcmd4n cmd4 cmd3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcmd4p cmd4 cmd3 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* rising edge taps of the other legs
-* same tap stages as cmd
 xothera1n other_a1 other_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xothera1p other_a1 other_a vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xothera2n other_a2 other_a1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -30,14 +19,15 @@ xotherb3p other_b3 other_b2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad
 
 * reset trigger, active low
 * logic gates at minimum size, 0.42/0.5: they drive one latch input
-xrtrigfn1 rtrig_b cmd1 rtrig_f vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrtrigfn2 rtrig_f cmd4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the own falling edge is taken after the delay, so a dropout too short to move brk neither resets nor sets this leg
+xrtrigfn1 rtrig_b set_tap2 rtrig_f vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrtrigfn2 rtrig_f set_tap5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtrigan1 rtrig_b other_a rtrig_a vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtrigan2 rtrig_a other_a3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtrigbn1 rtrig_b other_b rtrig_g vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtrigbn2 rtrig_g other_b3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrtrigfp1 rtrig_p1 cmd1 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrtrigfp2 rtrig_p1 cmd4 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrtrigfp1 rtrig_p1 set_tap2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrtrigfp2 rtrig_p1 set_tap5 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtrigap1 rtrig_p2 other_a rtrig_p1 vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtrigap2 rtrig_p2 other_a3 rtrig_p1 vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtrigbp1 rtrig_b other_b rtrig_p2 vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -49,20 +39,25 @@ xbreakn brk cmd brk_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0
 xbreakstarve brk_s vmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.42/1 restores the node in about a nanosecond; a faster edge kicks set_tap1 above vmid through the next gate
 xbreakp brk cmd vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* every reset pulse restarts the delay, so a leg reset by a runt while its command stands is set again afterwards
+xbreakrearm brk rgrant_b vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2.4 x 2.4 um, about 13 fF with the next gate: 3 ns at 13 uA
 xbreakcap brk vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 * tap stage size, kept short: a long gate here couples its channel charge into set_tap1 and overstresses the next gate
 xsettap1n set_tap1 brk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsettap1p set_tap1 brk vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* rising edge of the delayed command
-* same tap stages as cmd
+* both edges of the delayed command
+* same tap stages as the other legs
 xsettap2n set_tap2 set_tap1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsettap2p set_tap2 set_tap1 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsettap3n set_tap3 set_tap2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsettap3p set_tap3 set_tap2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsettap4n set_tap4 set_tap3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsettap4p set_tap4 set_tap3 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* l=2 gives the falling trigger the width of the rising one
+xsettap5n set_tap5 set_tap4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsettap5p set_tap5 set_tap4 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * minimum nand
 xstrign1 strig_b set_tap1 strig_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstrign2 strig_s set_tap4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
