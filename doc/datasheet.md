@@ -48,4 +48,4 @@ The plot shows one steady 5 MHz period at tt from `make plots` (schematic): OUT 
 
 ## Known limits of this cut
 
-A VMID collapse after release is not caught: FLOOR follows VMID down through the closed switch, the high side sees up to VHI across its oxides until VMID returns, and the high side stays released when it does. The BST-to-S clamp passes only nanoamperes at 5.5 V. The one-shots take more than their share of the energy budget (about 35 pJ a period at tt in a one-shot block run that the project does not keep), although the energy row is met. The high-side leg is not drawn, and the model, the sequencer and its flow are not built.
+A VMID collapse after release is not caught: FLOOR follows VMID down through the closed switch, the high side sees up to VHI across its oxides until VMID returns, and the high side stays released when it does. The BST-to-S clamp passes only nanoamperes at 5.5 V. The one-shots take more than their share of the energy budget (about 33 pJ a period at tt, with their VMID metered apart in a burst that the project does not keep), although the energy row is met. The high-side leg is not drawn, and the model, the sequencer and its flow are not built.
