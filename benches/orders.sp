@@ -4,9 +4,8 @@
 
 .include rails.sp
 
-* the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses;
-* at 1 ms ramps the release itself falls in a long step, and needs the tighter relative tolerance too
-.option trtol=1 reltol=1e-4
+* the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
+.option trtol=1
 * gear integration: with trapezoidal steps the current of the pull-up's own vhi pin rang at tens of
 * microamperes for many steps after each turn-off, read as leg current
 .option method=gear

@@ -13,10 +13,13 @@ foreach ramp_time 1e-6 1e-3
     reset
     let stop_time = lead_time + 3 * slot_time + 1e-6
     * at a 1 us step the latches can jump state within one long step, so 0.2 us
+    * the release of a 1 ms run falls in a long step, and needs a tighter relative tolerance too
     if $ramp_time gt 1e-5
+      option reltol=1e-4
       tran 10n $&stop_time 0 0.2u
     else
-      tran 1n $&stop_time 0 5n
+      option reltol=1e-3
+      tran 1n $&stop_time 0 20n
     end
     wrdata powerup_{$ramp_time}_{$rail_order}.txt all
     destroy $curplot

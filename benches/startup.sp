@@ -12,7 +12,7 @@ foreach rail_order 1 2 3 4 5 6
   alterparam order=$rail_order
   reset
   let stop_time = lead_time + 3 * slot_time + 1e-6
-  tran 1n $&stop_time 0 5n
+  tran 1n $&stop_time 0 20n
   wrdata startup_{$rail_order}.txt all
   destroy $curplot
 end
