@@ -30,8 +30,9 @@ xdrop1 p1 p1 p0 vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1
 xdrop2 p2 p2 p1 vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
 * weak, loses to the pull-down stack below
 xenup refresh bst p2 vhi sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.6 ps=1.6
-* vmid-gated cascode so the g and out devices never see more than 5 V
-xencasc refresh vmid endrop s sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
+* cascode so the g and out devices never see more than 5 V; gated by bst, not vmid, so refresh stays
+* at s while s follows a falling vmid, where a vmid gate left it a volt high and the switch dumped bst
+xencasc refresh bst endrop s sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 * g high turns refresh off before s moves
 xeng endrop g s s sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 * out high keeps refresh off in the up state
