@@ -96,11 +96,24 @@ xdown_top down_top floor hold_hi_b well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 a
 xdown_cascode down_top floor down_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdown down_mid vmid released vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* low side holds again whenever the high side holds, so a vhi loss re-arms the window
+* up_mid pulls down_mid, and released with it through xdown; each path resets the other, weakly
+xup_switch up_switch hold_hi_b vhi well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* floor-gated, so xup_switch never sees vhi from gate to drain
+xup_top up_top floor up_switch well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup_cascode up_top floor up_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup_reset up_mid down_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdown_reset down_mid up_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * low-side latch, wakes holding
 xlow_keep_p released hold_lo vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlow_keep_n released hold_lo vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlow_clear_vdd released vdd_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlow_clear_vmid released vmid_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* holds the low side once vhi falls two thresholds below released; the diode blocks the
+* reverse path, so a held latch is never pulled up from vhi
+xvhi_diode released released vhi_clear vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvhi_sense vhi_clear vmid vhi vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlow_wake released vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * low-side outputs
