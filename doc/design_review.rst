@@ -95,8 +95,8 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - DR-18
      - After release, VMID sagging to 2.5 V at fast pulls FLOOR down through the closed switch, and the high side sees 7.5 V until the VMID detector clears near 1 V.
      - serious
-     - Open. A capacitor into the hold latch was tried and does not re-hold it (two attempts recorded in the notes), and the detectors' re-hold path loses to the latch while VMID returns.
-     - brownout bench, not built yet (listed as pending)
+     - Open. A capacitor into the hold latch does not re-hold it (two attempts), and the detectors' re-hold path made to win acts only once VMID returns and upsets the release (third attempt); all three are recorded in the notes and none is kept.
+     - brownout, floor_peak_v and floor_over_us (listed as pending)
    * - DR-21
      - A 1 pF capacitive tap leaking 10 pA at fast 70 C moves 0.5 V in 50 ms of VHI alone.
      - moderate
