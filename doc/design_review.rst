@@ -100,8 +100,8 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - DR-18
      - After release, VMID sagging to 2.5 V at fast pulls FLOOR down through the closed switch, and the high side sees 7.5 V until the VMID detector clears near 1 V.
      - serious
-     - Open. A capacitor into the hold latch was tried and does not re-hold it (two attempts recorded in the notes), and the detectors' re-hold path loses to the latch while VMID returns.
-     - brownout, floor_peak_v and floor_over_us for a VMID drop and sag
+     - Open. A capacitor into the hold latch does not re-hold it (two attempts), and the detectors' re-hold path made to win acts only once VMID returns and upsets the release (third attempt); all three are recorded in the notes and none is kept.
+     - brownout, floor_peak_v and floor_over_us (listed as pending)
    * - DR-19
      - The generator's PMOS guard ring is the n-well tap, so a ring on VHI joins WELL to VHI, and with VMID first the selector's VMID branch feeds WELL into a VHI source that sinks.
      - serious
