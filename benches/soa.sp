@@ -8,6 +8,9 @@
 
 * the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
 .option trtol=1
+* gear integration, as in the other ramp benches: with trapezoidal steps a node floating between two
+* off devices drifted volts above its rail
+.option method=gear
 
 * sequencer: the tx burst, or held in reset (mid whenever vdd is up) through the rail orders
 .param idle={burst ? 0 : vdd}

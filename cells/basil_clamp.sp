@@ -113,7 +113,10 @@ xlow_clear_vmid released vmid_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 
 * holds the low side once vhi falls two thresholds below released; the diode blocks the
 * reverse path, so a held latch is never pulled up from vhi
 xvhi_diode released released vhi_clear vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvhi_sense vhi_clear vmid vhi vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvhi_sense vhi_clear vmid vhi_guard vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* floor-gated guard: with vhi up and vmid absent it stops vhi_guard a threshold below floor, so the sense
+* gate on vmid sees at most floor from its source, not vhi
+xvhi_guard vhi_guard floor vhi vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlow_wake released vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * low-side outputs
