@@ -412,6 +412,17 @@ centred -60.0 $r1 0.6 [list \
     vmid_keep_n $nmos 0.42 1 1 {} \
     vmid_chain_2 $nmos 0.42 0.5 1 {}]
 
+# re-hold after a vhi loss, in the substrate below the low-side latch and the down path
+# the diode's drain and the cascode's gate line up with a contact and a ring gap of the row above
+set r0 -2.8
+centred -51.81 $r0 0.6 [list \
+    vhi_sense $nmos 0.42 1 1 {} \
+    vhi_diode $nmos 0.42 1 1 {}]
+centred -44.755 $r0 0.6 [list \
+    down_reset $nmos 0.42 4 1 {} \
+    up_reset $nmos 0.42 4 1 {} \
+    up_cascode $nmos 1 0.5 1 {}]
+
 # low-side pmos on VMID, offset so that no two stubs between the rows meet
 set r2 6.4
 row -61.8 $r2 0 [list \
@@ -493,6 +504,12 @@ row -42.99 $r6 0 [list \
     well_mid $pmos 4 0.5 1 {} \
     floor_drive_p $pmos 2 0.5 1 {}] 6.02
 
+# up path over down_top and well_high, its n-well merged with theirs
+set r7 39.57
+row -42.99 $r7 0 [list \
+    up_switch $pmos 1 0.5 1 {} \
+    up_top $pmos 1 0.5 1 {}]
+
 # floor switch in a deep n-well of its own
 centred -31.97 [expr {$pwell + 5.065}] 0.6 [list \
     floor_a $nmos 5 0.5 4 {} \
@@ -505,8 +522,8 @@ sky130::mvdeep_nwell_draw
 
 # capacitors, the floor ones as 30 x 16.5 um units because the generator stops at 30 um
 foreach {name x y w l array} {floor_cap_high 3.0 25.6 30 16.5 {ny 2} floor_cap_low -71.5 47.4 30 16.5 {nx 2} \
-        hold_wake_a -84.5 47.4 7 7 {} hold_wake_b -83.5 56.1 7 7 {} vdd_wake_a -64.1 -9.6 7 7 {} \
-        vdd_wake_b -53.9 -9.6 7 7 {} low_wake -43.7 -9.6 7 7 {} vmid_wake_b -28.0 -9.6 7 7 {} \
+        hold_wake_a -84.5 47.4 7 7 {} hold_wake_b -83.5 56.1 7 7 {} vdd_wake_a -84.5 -9.6 7 7 {} \
+        vdd_wake_b -74.3 -9.6 7 7 {} low_wake -64.1 -9.6 7 7 {} vmid_wake_b -28.0 -9.6 7 7 {} \
         vmid_wake_a -17.8 -9.6 7 7 {}} {
     box values [u $x] [u $y] [u $x] [u $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l {*}$array
@@ -517,21 +534,23 @@ select clear
 
 # tracks, bottom up
 foreach {name y} {
-    t0_vmid -11.7  t0_vss -11.05  t_vss -0.6  t_vdd 0.05  t_land 0.05  t_vmid 2.57  t_released 3.22
+    t0_vhi -12.35  t0_vmid -11.7  t0_vss -11.05  t1_vhi -6.2  t1_down_mid -5.55  t1_up_mid -4.9  t1_vmid -4.9
+    t1_up_top -4.9  t_vss -0.6  t_vdd 0.05  t_land 0.05  t_vmid 2.57  t_released 3.22
     t_rehold 3.87  t_sense 4.52  t_ok 5.17  t_floor 5.82  t_vmid_p 9.1
     t3_vdd_ok 10.4  t3_vmid 11.05  t3_vmid_ok 11.7  t3_vss 13.25  t3_steer 14.55  t3_ok 15.85  t3_bad 16.5
     t3_land 17.15  t3_gate 18.2  t3_stack_1 18.85
     t4_stack_4 22.6  t4_stack_2 23.25  t4_sink 23.9  t4_floor 24.15  t4_vhi 24.8
     t5_stack_6 29.55  t5_vss 30.2  t5_floor 30.85  t5_rel 31.5  t5_drive 32.15
     t6_rehold 33.15  t6_vhi 33.8  t6_down 34.45  t6_well 35.1  t6_hold 37.35  t6_hold_b 38.0  t6_floor 38.65
-    t6_vmid 39.3  t6_mid 41.0  t6_gate 43.25  t6_hold_lo 43.9
+    t6_vmid 39.3  t6_mid 41.0  t6_up 42.6  t6_gate 43.25  t6_hold_lo 43.9
     t7_vss 44.55  t7_floor 45.2  t7_vhi 45.85
 } { set $name $y }
 
 # low-side sources and chains
 set vss_pins {}
 foreach {name i} {vdd_sense 0 vdd_keep_n 1 vdd_inv_n 0 rehold_vdd 1 low_clear_vdd 0 low_keep_n 1 \
-        hold_lo_n 0 rel_n 1 low_clear_vmid 1 rehold_vmid 0 vmid_inv_n 1 vmid_keep_n 0 vmid_chain_2 1} {
+        hold_lo_n 0 rel_n 1 low_clear_vmid 1 rehold_vmid 0 vmid_inv_n 1 vmid_keep_n 0 vmid_chain_2 1 \
+        down_reset 0 up_reset 0} {
     lappend vss_pins [sd $name $i]
 }
 strap vdd_sense
@@ -549,8 +568,8 @@ m1 [sd down 1] [sd down_cascode 0]
 # vdd detector
 run $t_vdd [list [gb vdd_sense]] -61.0
 run $t_sense [list [sd vdd_keep_n 0] [gp vdd_inv_n] [gp rehold_vdd] [gp low_clear_vdd] \
-    [sd vdd_keep_p 1] [gb vdd_inv_p]] -58.5
-run $t_ok [list [gp vdd_keep_n] [sd vdd_inv_n 1] [gb vdd_keep_p] [sd vdd_inv_p 1]]
+    [sd vdd_keep_p 1] [gb vdd_inv_p]] -78.9
+run $t_ok [list [gp vdd_keep_n] [sd vdd_inv_n 1] [gb vdd_keep_p] [sd vdd_inv_p 1]] -69.9
 
 # vmid detector and its chain
 tie vmid_chain_2 0
@@ -563,19 +582,37 @@ run $t_rehold [list [sd vmid_chain_2 0] [sd vmid_chain_1 0]]
 
 # low-side latch, outputs, re-hold and down paths
 run $t_released [list [sd low_clear_vdd 1] [gp hold_lo_n] [sd down 0] [sd low_clear_vmid 0] \
-    [sd low_keep_p 1] [gb hold_lo_p]]
+    [sd low_keep_p 1] [gb hold_lo_p] [sd vhi_diode 1]] -60.4
 run $t_rehold [list [sd rehold_vdd 0] [sd rehold_cascode_n 0] [sd rehold_vmid 1]]
 run $t_sense [list [gp low_keep_n] [sd hold_lo_n 1] [gp rel_n] [gb low_keep_p] [sd hold_lo_p 1] \
     [gb rel_p]] -45.0
 run $t_ok [list [sd rel_n 0] [sd rel_p 1]]
-run $t_vmid [list [gp down]] $rail_vmid
-run $t_floor [list [gp down_cascode] [gp rehold_cascode_n]] $rail_floor
+run $t_vmid [list [gp down]] [list $rail_vmid [lindex [gb vhi_sense] 0]]
+run $t_floor [list [gp down_cascode] [gp rehold_cascode_n] [gp up_cascode]] $rail_floor
 foreach name {down_cascode rehold_cascode_n} {
     lassign [sd $name 1] x
     stub [sd $name 1] $t_land
     via 3 $x $t_land
     patch $x $t_land
 }
+
+# vhi loss re-hold: vmid up to its track, vhi down to a track of its own along the bottom edge
+m1 [sd vhi_sense 1] [sd vhi_diode 0]
+tie vhi_diode 1
+foreach {pin y1 y2} [list [gb vhi_sense] $t1_vmid $t_vmid [sd vhi_sense 0] $t1_vhi $t0_vhi] {
+    lassign $pin x
+    stub $pin $y1
+    patch $x $y1
+    drop $x [list $y1 $y2]
+}
+hline $t0_vhi [lindex [sd vhi_sense 0] 0] $rail_vhi
+
+# up and down paths reset each other, cross-coupled below the row
+strap down_reset
+strap up_reset
+m1 [sd up_reset 1] [sd up_cascode 0]
+run $t1_up_mid [list [gb down_reset] [sd up_reset 1]]
+run $t1_down_mid [list [sd down_reset 1] [gb up_reset] [sd down 1]]
 
 # window
 m1 [sd detect_vmid 1] [sd detect_vdd 0]
@@ -649,6 +686,19 @@ m1 [sd well_high 1] [sd well_mid 0]
 strap well_mid
 run $t6_well [list [sd well_high 1]] $rail_well
 
+# up path, hold_hi_b on metal4 to the upper gate pad because floor stubs take the column below
+m1 [sd up_switch 1] [sd up_top 0]
+stub [sd up_switch 0] $t7_vhi
+stack [gp up_switch]
+drop [lindex [gp up_switch] 0] [list $t6_hold_b [at up_switch gate]]
+
+# up_top down to the cascode
+lassign [gp up_cascode] x
+run $t6_up [list [sd up_top 1]] $x
+run $t1_up_top [list [sd up_cascode 1]] $x
+patch $x $t1_up_top
+drop $x [list $t1_up_top $t6_up]
+
 # floor switch and its gate
 strap floor_a
 m1 [sd floor_a 4] [sd floor_b 0]
@@ -657,7 +707,7 @@ m1 [sd clear_high 1] [sd clear_cascode 0]
 m1 [sd clear_cascode 1] [sd clear_hold 0]
 bar floor_a floor_b
 run $t6_floor [list [gp rehold_cascode_p] [sd hold_n 0] [sd free_n 0] [gp down_top] [gp well_high] \
-    [sd well_mid 1] [sd floor_a 1] [sd floor_a 3] [gb clear_high] [gb clear_cascode]] $rail_floor
+    [gb up_top] [sd well_mid 1] [sd floor_a 1] [sd floor_a 3] [gb clear_high] [gb clear_cascode]] $rail_floor
 run $t6_vmid [list [sd floor_b 1] [sd floor_b 3]] $rail_vmid
 run $t6_mid [list [sd floor_a 0] [sd floor_a 2] [sd floor_a 4] [sd floor_b 2] [sd floor_b 4] \
     [sd clear_hold 1]]
@@ -675,12 +725,12 @@ drop -26.74 [list $t_land $t6_rehold]
 drop -22.2 [list $t_ok $t3_vmid_ok]
 
 # capacitor plates, the top ones on metal4 alone because a via3 there would land on the bottom plate
-foreach {x y top} [list -58.5 $t_sense -5.0 -49.5 $t_ok -5.0 -40.0 $t_released -5.0 -22.2 $t_ok -5.0 \
+foreach {x y top} [list -78.9 $t_sense -5.0 -69.9 $t_ok -5.0 -60.4 $t_released -5.0 -22.2 $t_ok -5.0 \
         -17.0 $t_sense -5.0 -79.04 $t6_hold 48.0] {
     via 3 $x $y
     rect m4 [expr {$x - 0.15}] [expr {min($y, $top)}] [expr {$x + 0.15}] [expr {max($y, $top)}]
 }
-foreach {x y} [list -64.1 $t0_vmid -53.9 $t0_vss -43.7 $t0_vss -28.0 $t0_vss -17.8 $t0_vmid] {
+foreach {x y} [list -84.5 $t0_vmid -74.3 $t0_vss -64.1 $t0_vss -28.0 $t0_vss -17.8 $t0_vmid] {
     set x [expr {$x + 8.6}]
     rect m4 [expr {$x - 0.24}] $y [expr {$x + 0.24}] -9.3
     via 3 $x $y
@@ -704,7 +754,7 @@ via 3 -84.7 $t6_hold_b
 
 # rails and their joins to the leg
 foreach {x ys} [list $rail_hold_b [list 13.96 $t6_hold_b] \
-        $rail_vhi [list 21.36 $t4_vhi $t6_vhi $t7_vhi] \
+        $rail_vhi [list $t0_vhi 21.36 $t4_vhi $t6_vhi $t7_vhi] \
         $rail_well [list 23.5 $t6_well] \
         $rail_floor [list $t_floor 22.85 $t4_floor $t5_floor $t6_floor $t7_floor] \
         $rail_vmid [list $t0_vmid $t_vmid $t_vmid_p $t3_vmid $t6_vmid] \
