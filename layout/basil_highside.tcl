@@ -413,9 +413,11 @@ centred -60.0 $r1 0.6 [list \
     vmid_chain_2 $nmos 0.42 0.5 1 {}]
 
 # re-hold after a vhi loss, in the substrate below the low-side latch and the down path
-# the diode's drain and the cascode's gate line up with a contact and a ring gap of the row above
+# the guard's and the cascode's gates pass up through ring gaps of the row above, and the diode's drain
+# lines up with a contact there
 set r0 -2.8
-centred -51.81 $r0 0.6 [list \
+centred -55.04 $r0 0.6 [list \
+    vhi_guard $nmos 0.42 1 1 {} \
     vhi_sense $nmos 0.42 1 1 {} \
     vhi_diode $nmos 0.42 1 1 {}]
 centred -44.755 $r0 0.6 [list \
@@ -588,7 +590,7 @@ run $t_sense [list [gp low_keep_n] [sd hold_lo_n 1] [gp rel_n] [gb low_keep_p] [
     [gb rel_p]] -45.0
 run $t_ok [list [sd rel_n 0] [sd rel_p 1]]
 run $t_vmid [list [gp down]] [list $rail_vmid [lindex [gb vhi_sense] 0]]
-run $t_floor [list [gp down_cascode] [gp rehold_cascode_n] [gp up_cascode]] $rail_floor
+run $t_floor [list [gp vhi_guard] [gp down_cascode] [gp rehold_cascode_n] [gp up_cascode]] $rail_floor
 foreach name {down_cascode rehold_cascode_n} {
     lassign [sd $name 1] x
     stub [sd $name 1] $t_land
@@ -597,15 +599,16 @@ foreach name {down_cascode rehold_cascode_n} {
 }
 
 # vhi loss re-hold: vmid up to its track, vhi down to a track of its own along the bottom edge
+m1 [sd vhi_guard 1] [sd vhi_sense 0]
 m1 [sd vhi_sense 1] [sd vhi_diode 0]
 tie vhi_diode 1
-foreach {pin y1 y2} [list [gb vhi_sense] $t1_vmid $t_vmid [sd vhi_sense 0] $t1_vhi $t0_vhi] {
+foreach {pin y1 y2} [list [gb vhi_sense] $t1_vmid $t_vmid [sd vhi_guard 0] $t1_vhi $t0_vhi] {
     lassign $pin x
     stub $pin $y1
     patch $x $y1
     drop $x [list $y1 $y2]
 }
-hline $t0_vhi [lindex [sd vhi_sense 0] 0] $rail_vhi
+hline $t0_vhi [lindex [sd vhi_guard 0] 0] $rail_vhi
 
 # up and down paths reset each other, cross-coupled below the row
 strap down_reset
