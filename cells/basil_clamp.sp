@@ -91,8 +91,12 @@ xfloor_clear_hold floor_clear_mid hold_lo floor_mid floor_mid sky130_fd_pr__nfet
 xfloor_cap_high vhi floor sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 xfloor_cap_low floor vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 
-* low side follows hold_hi_b, so it waits for the latch to finish; the path stops a threshold below vmid
-xdown_top down_top floor hold_hi_b well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low side follows hold_hi, so it waits for the latch to finish; the path stops a threshold below vmid
+* fed from vhi through its own switch, as the up path is, so it never loads hold_hi_b and overrides
+* xdown_reset at once (fed from hold_hi_b it lost to xdown_reset for 38 us at tt)
+xdown_switch down_switch hold_hi vhi well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* floor-gated, so xdown_switch never sees vhi from gate to drain
+xdown_top down_top floor down_switch well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdown_cascode down_top floor down_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdown down_mid vmid released vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
