@@ -506,11 +506,12 @@ row -42.99 $r6 0 [list \
     well_mid $pmos 4 0.5 1 {} \
     floor_drive_p $pmos 2 0.5 1 {}] 6.02
 
-# up path over down_top and well_high, its n-well merged with theirs
+# up path over down_top and well_high, the down path's switch over well_mid, n-wells merged with the row below
 set r7 39.57
 row -42.99 $r7 0 [list \
     up_switch $pmos 1 0.5 1 {} \
-    up_top $pmos 1 0.5 1 {}]
+    up_top $pmos 1 0.5 1 {} \
+    down_switch $pmos 1 0.5 1 {}]
 
 # floor switch in a deep n-well of its own
 centred -31.97 [expr {$pwell + 5.065}] 0.6 [list \
@@ -521,6 +522,9 @@ centred -31.97 [expr {$pwell + 5.065}] 0.6 [list \
     clear_hold $nmos 0.42 0.5 1 {}]
 box values [u -33.57] [u $pwell] [u -8.57] [u [expr {$pwell + 10.13}]]
 sky130::mvdeep_nwell_draw
+
+# the down path's n-well filled across to that ring, because an edge facing the deep n-well needs 4.5 um
+rect nwell [at down_switch right] [expr {$r7 - 0.475}] -33.57 [expr {$r7 + 3.495}]
 
 # capacitors, the floor ones as 30 x 16.5 um units because the generator stops at 30 um
 foreach {name x y w l array} {floor_cap_high 3.0 25.6 30 16.5 {ny 2} floor_cap_low -71.5 47.4 30 16.5 {nx 2} \
@@ -544,7 +548,7 @@ foreach {name y} {
     t4_stack_4 22.6  t4_stack_2 23.25  t4_sink 23.9  t4_floor 24.15  t4_vhi 24.8
     t5_stack_6 29.55  t5_vss 30.2  t5_floor 30.85  t5_rel 31.5  t5_drive 32.15
     t6_rehold 33.15  t6_vhi 33.8  t6_down 34.45  t6_well 35.1  t6_hold 37.35  t6_hold_b 38.0  t6_floor 38.65
-    t6_vmid 39.3  t6_mid 41.0  t6_up 42.6  t6_gate 43.25  t6_hold_lo 43.9
+    t6_vmid 39.3  t6_switch 39.3  t6_mid 41.0  t6_up 42.6  t6_gate 43.25  t6_hold_lo 43.9
     t7_vss 44.55  t7_floor 45.2  t7_vhi 45.85
 } { set $name $y }
 
@@ -681,8 +685,7 @@ run $t6_vhi [list [sd stack_switch 0] [sd bad_diode 0] [sd bad_mirror 0] [sd fre
     [sd well_high 0] [sd floor_drive_p 0] [gb well_mid]] $rail_vhi
 run $t6_down [list [sd down_top 1]] -29.47
 run $t6_hold [list [sd bad_mirror 1] [gp free_p] [sd hold_n 1] [gp free_n] [gp floor_drive_p]] -79.04
-run $t6_hold_b [list [gp stack_switch] [sd free_p 1] [gp hold_n] [sd free_n 1] [sd down_top 0]] \
-    [list -84.7 $rail_hold_b]
+run $t6_hold_b [list [gp stack_switch] [sd free_p 1] [gp hold_n] [sd free_n 1]] [list -84.7 $rail_hold_b]
 
 # well selector
 m1 [sd well_high 1] [sd well_mid 0]
@@ -694,6 +697,12 @@ m1 [sd up_switch 1] [sd up_top 0]
 stub [sd up_switch 0] $t7_vhi
 stack [gp up_switch]
 drop [lindex [gp up_switch] 0] [list $t6_hold_b [at up_switch gate]]
+
+# down path switch: vhi above, hold_hi on metal4 to the upper gate pad, drain across to down_top
+stub [sd down_switch 0] $t7_vhi
+stack [gp down_switch]
+drop [lindex [gp down_switch] 0] [list $t6_hold [at down_switch gate]]
+run $t6_switch [list [sd down_top 0] [sd down_switch 1]]
 
 # up_top down to the cascode
 lassign [gp up_cascode] x

@@ -8,4 +8,4 @@ The down path took its supply from hold_hi_b, so the latch's own 0.42/1 pull-up 
 
 ## Fix
 
-The down path now has its own switch from VHI (xdown_switch, gated by hold_hi), with its floor-gated PMOS cascode, exactly as the up path has. hold_hi_b no longer carries it, and the path overrides xdown_reset at once. On the extracted leg with this device added by hand, order 1 at 1 ms released at VHI 8.93 V with OUT at VMID before the rails were valid.
+The down path now has its own switch from VHI (xdown_switch, gated by hold_hi), with its floor-gated PMOS cascode, exactly as the up path has. hold_hi_b no longer carries it, and the path overrides xdown_reset at once. On the extracted leg with this device added by hand, order 1 at 1 ms released at VHI 8.93 V with OUT at VMID before the rails were valid. In the drawn leg the switch stands over xwell_mid, beside the up path's two PMOS, in the n-well they share.
