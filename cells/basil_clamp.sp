@@ -63,6 +63,8 @@ xbad_mirror hold_hi bad_high vhi well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.
 * no pull-up on hold_hi, so the window alone decides; the wake cap holds it until the stacks conduct
 xhold_n hold_hi hold_hi_b floor floor sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfree_p hold_hi_b hold_hi vhi well sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* feeds the down path once released, so hold_hi_b stays up while it overrides xdown_reset
+xfree_boost hold_hi_b hold_hi vhi well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfree_n hold_hi_b hold_hi floor floor sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold_wake_a hold_hi vhi sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xhold_wake_b hold_hi_b floor sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -81,6 +83,10 @@ xfloor_b vmid floor_gate floor_mid floor_mid sky130_fd_pr__nfet_g5v0d10v5 w=20 l
 * turns on as soon as hold_hi falls: floor then moves to vmid, which takes the window further in
 xfloor_drive_p floor_drive_top hold_hi vhi well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfloor_drive_cascode floor_gate floor floor_drive_top floor_drive_top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* floor_drive_top floats between two off devices while the clamp holds, and wire capacitance to rel
+* and vss left it near 3.5 V, 6.5 V under hold_hi; this diode from floor catches it half a volt below
+* floor, and is off once the driver lifts the node at the release
+xfloor_drive_clamp floor floor floor_drive_top floor sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * held on the middle node: with vmid absent, a gate at floor would turn the switch on
 xfloor_clear_high floor_gate floor floor_mid floor_mid sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak, so the driver overrides it until hold_lo falls; the long device is the cascode, whose
@@ -91,12 +97,8 @@ xfloor_clear_hold floor_clear_mid hold_lo floor_mid floor_mid sky130_fd_pr__nfet
 xfloor_cap_high vhi floor sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 xfloor_cap_low floor vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 
-* low side follows hold_hi, so it waits for the latch to finish; the path stops a threshold below vmid
-* fed from vhi through its own switch, as the up path is, so it never loads hold_hi_b and overrides
-* xdown_reset at once (fed from hold_hi_b it lost to xdown_reset for 38 us at tt)
-xdown_switch down_switch hold_hi vhi well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* floor-gated, so xdown_switch never sees vhi from gate to drain
-xdown_top down_top floor down_switch well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low side follows hold_hi_b, so it waits for the latch to finish; the path stops a threshold below vmid
+xdown_top down_top floor hold_hi_b well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdown_cascode down_top floor down_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdown down_mid vmid released vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
