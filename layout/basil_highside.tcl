@@ -498,7 +498,11 @@ row -81.0 $r6 0 [list \
 centred -52.35 [expr {$pwell + 2.775}] 0.6 [list \
     hold_n $nmos 0.42 2 1 {} \
     free_n $nmos 0.42 1 1 {}]
-box values [u -53.95] [u $pwell] [u -43.89] [u [expr {$pwell + 5.55}]]
+
+# the floor driver's diode above them, its source over the gap between their rings
+centred -49.88 [expr {$pwell + 6.565}] 0.6 [list \
+    floor_drive_clamp $nmos 2 0.5 1 {}]
+box values [u -53.95] [u $pwell] [u -43.89] [u [expr {$pwell + 10.13}]]
 sky130::mvdeep_nwell_draw
 row -42.99 $r6 0 [list \
     down_top $pmos 1 0.5 1 {} \
@@ -506,12 +510,12 @@ row -42.99 $r6 0 [list \
     well_mid $pmos 4 0.5 1 {} \
     floor_drive_p $pmos 2 0.5 1 {}] 6.02
 
-# up path over down_top and well_high, the down path's switch over well_mid, n-wells merged with the row below
+# up path over down_top and well_high, hold_hi_b's second pull-up over well_mid, n-wells merged below
 set r7 39.57
 row -42.99 $r7 0 [list \
     up_switch $pmos 1 0.5 1 {} \
     up_top $pmos 1 0.5 1 {} \
-    down_switch $pmos 1 0.5 1 {}]
+    free_boost $pmos 1 0.5 1 {}]
 
 # floor switch in a deep n-well of its own
 centred -31.97 [expr {$pwell + 5.065}] 0.6 [list \
@@ -523,8 +527,8 @@ centred -31.97 [expr {$pwell + 5.065}] 0.6 [list \
 box values [u -33.57] [u $pwell] [u -8.57] [u [expr {$pwell + 10.13}]]
 sky130::mvdeep_nwell_draw
 
-# the down path's n-well filled across to that ring, because an edge facing the deep n-well needs 4.5 um
-rect nwell [at down_switch right] [expr {$r7 - 0.475}] -33.57 [expr {$r7 + 3.495}]
+# the pull-up's n-well filled across to that ring, because an edge facing the deep n-well needs 4.5 um
+rect nwell [at free_boost right] [expr {$r7 - 0.475}] -33.57 [expr {$r7 + 3.495}]
 
 # capacitors, the floor ones as 30 x 16.5 um units because the generator stops at 30 um
 foreach {name x y w l array} {floor_cap_high 3.0 25.6 30 16.5 {ny 2} floor_cap_low -71.5 47.4 30 16.5 {nx 2} \
@@ -548,7 +552,7 @@ foreach {name y} {
     t4_stack_4 22.6  t4_stack_2 23.25  t4_sink 23.9  t4_floor 24.15  t4_vhi 24.8
     t5_stack_6 29.55  t5_vss 30.2  t5_floor 30.85  t5_rel 31.5  t5_drive 32.15
     t6_rehold 33.15  t6_vhi 33.8  t6_down 34.45  t6_well 35.1  t6_hold 37.35  t6_hold_b 38.0  t6_floor 38.65
-    t6_vmid 39.3  t6_switch 39.3  t6_mid 41.0  t6_up 42.6  t6_gate 43.25  t6_hold_lo 43.9
+    t6_vmid 39.3  t6_boost 39.3  t6_mid 41.0  t6_up 42.6  t6_gate 43.25  t6_hold_lo 43.9
     t7_vss 44.55  t7_floor 45.2  t7_vhi 45.85
 } { set $name $y }
 
@@ -670,7 +674,7 @@ run $t4_sink [list [sd stack_2 0] [sd sink_switch 1]]
 run $t5_vss [list [gp sdummy_r]] $rail_vss
 run $t5_floor [list [gp stack_4] [gp floor_drive_cascode]] $rail_floor
 run $t5_rel [list [gp sink_switch]] -34.5
-run $t5_drive [list [sd floor_drive_p 1] [sd floor_drive_cascode 0]]
+run $t5_drive [list [sd floor_drive_p 1] [sd floor_drive_cascode 0] [sd floor_drive_clamp 1]]
 
 # high-side latch, mirror and the stack's top switch
 m1 [sd free_p 1] [sd rehold_cascode_p 0]
@@ -679,13 +683,16 @@ bar bad_diode bad_mirror
 stack [list -75.81 [lindex [gp bad_diode] 1]]
 strap hold_n
 strap free_n
+strap floor_drive_clamp
+tie floor_drive_clamp 0
 run $t5_stack_6 [list [sd stack_switch 1] [sd stack_6 0]]
 run $t6_rehold [list [sd rehold_cascode_p 1]] -26.74
 run $t6_vhi [list [sd stack_switch 0] [sd bad_diode 0] [sd bad_mirror 0] [sd free_p 0] \
     [sd well_high 0] [sd floor_drive_p 0] [gb well_mid]] $rail_vhi
 run $t6_down [list [sd down_top 1]] -29.47
 run $t6_hold [list [sd bad_mirror 1] [gp free_p] [sd hold_n 1] [gp free_n] [gp floor_drive_p]] -79.04
-run $t6_hold_b [list [gp stack_switch] [sd free_p 1] [gp hold_n] [sd free_n 1]] [list -84.7 $rail_hold_b]
+run $t6_hold_b [list [gp stack_switch] [sd free_p 1] [gp hold_n] [sd free_n 1] [sd down_top 0]] \
+    [list -84.7 $rail_hold_b]
 
 # well selector
 m1 [sd well_high 1] [sd well_mid 0]
@@ -696,13 +703,13 @@ run $t6_well [list [sd well_high 1]] $rail_well
 m1 [sd up_switch 1] [sd up_top 0]
 stub [sd up_switch 0] $t7_vhi
 stack [gp up_switch]
-drop [lindex [gp up_switch] 0] [list $t6_hold_b [at up_switch gate]]
+drop [lindex [gp up_switch] 0] [list $t6_hold_b $t6_boost [at up_switch gate]]
 
-# down path switch: vhi above, hold_hi on metal4 to the upper gate pad, drain across to down_top
-stub [sd down_switch 0] $t7_vhi
-stack [gp down_switch]
-drop [lindex [gp down_switch] 0] [list $t6_hold [at down_switch gate]]
-run $t6_switch [list [sd down_top 0] [sd down_switch 1]]
+# second pull-up of hold_hi_b: vhi above, hold_hi on metal4 to the gate, drain to the up path's hold_hi_b drop
+stub [sd free_boost 0] $t7_vhi
+stack [gp free_boost]
+drop [lindex [gp free_boost] 0] [list $t6_hold [at free_boost gate]]
+run $t6_boost [list [sd free_boost 1]] [lindex [gp up_switch] 0]
 
 # up_top down to the cascode
 lassign [gp up_cascode] x
@@ -718,8 +725,9 @@ m1 [sd floor_b 4] [sd clear_high 0]
 m1 [sd clear_high 1] [sd clear_cascode 0]
 m1 [sd clear_cascode 1] [sd clear_hold 0]
 bar floor_a floor_b
-run $t6_floor [list [gp rehold_cascode_p] [sd hold_n 0] [sd free_n 0] [gp down_top] [gp well_high] \
-    [gb up_top] [sd well_mid 1] [sd floor_a 1] [sd floor_a 3] [gb clear_high] [gb clear_cascode]] $rail_floor
+run $t6_floor [list [gp rehold_cascode_p] [sd hold_n 0] [sd free_n 0] [sd floor_drive_clamp 0] \
+    [gp down_top] [gp well_high] [gb up_top] [sd well_mid 1] [sd floor_a 1] [sd floor_a 3] [gb clear_high] \
+    [gb clear_cascode]] $rail_floor
 run $t6_vmid [list [sd floor_b 1] [sd floor_b 3]] $rail_vmid
 run $t6_mid [list [sd floor_a 0] [sd floor_a 2] [sd floor_a 4] [sd floor_b 2] [sd floor_b 4] \
     [sd clear_hold 1]]

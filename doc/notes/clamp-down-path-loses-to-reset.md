@@ -9,4 +9,4 @@ The down path takes its supply from hold_hi_b, so the latch's own 0.42/1 pull-up
 ## Fixes tried
 
 1. A switch from VHI gated by hold_hi, feeding the down path as the up path is fed. The order 1 run at 1 ms released at VHI 8.93 V, but the clamp bench at tt then ended with the high side half flipped (hold_hi 7.5 V, hold_hi_b 4.9 V). A PMOS on hold_hi conducts a threshold into the latch's flip, so the low side released, rel cut the lower FLOOR stack through the sink switch, and the window's pull on hold_hi stopped before the latch had finished. The low side must wait for hold_hi_b.
-2. The kept fix: the down path stays on hold_hi_b, and a second pull-up of hold_hi_b (xfree_boost, 1/0.5 beside the 0.42/1 xfree_p) carries it. hold_hi_b now stays at VHI while the path overrides xdown_reset. The order 1 run at 1 ms on the extracted leg, with this device added to the netlist, released at VHI 8.93 V with OUT at VMID before the rails were valid, and the clamp bench at tt holds and releases.
+2. The kept fix: the down path stays on hold_hi_b, and a second pull-up of hold_hi_b (xfree_boost, 1/0.5 beside the 0.42/1 xfree_p) carries it. hold_hi_b now stays at VHI while the path overrides xdown_reset. The order 1 run at 1 ms on the extracted leg, with this device added to the netlist, released at VHI 8.93 V with OUT at VMID before the rails were valid, and the clamp bench at tt holds and releases. In the drawn leg xfree_boost stands over xwell_mid, beside the up path's two PMOS, in the n-well they share, and its drain joins hold_hi_b on the up path's metal4 drop.
