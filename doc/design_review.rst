@@ -110,7 +110,7 @@ The plan was read before any design work by reviewers who had no part in it, eac
    * - DR-20
      - The first cut counted rails valid at its detector thresholds and counted the mid switch as a leg until then, so settling was judged below the specification's ranges and legs off flagged the mid switch charging the load after release.
      - moderate
-     - Rails valid, the release floor, legs off, settling and shoot-through follow the architecture's definitions in one measurement module that powerup and startup share. Each schematic leg is probed at its switch next to its rail, since the cascodes are always on and carry their inner node's charge when OUT moves; the drawn pull-up is probed at the metal run to the output bus.
+     - Rails valid, the release floor, legs off, settling and shoot-through follow the architecture's definitions in one measurement module that powerup and startup share. Each schematic leg is probed at its switch next to its rail, since the cascodes are always on and carry their inner node's charge when OUT moves; the pull-up pair has a supply pin of its own (vhi_pullup), and the benches read its current at the source that feeds that pin.
      - powerup and startup; tests of the definitions with known answers
    * - DR-21
      - A 1 pF capacitive tap leaking 10 pA at fast 70 C moves 0.5 V in 50 ms of VHI alone.

@@ -31,7 +31,7 @@ def burst(data, source, corner):
     output.plot(time, data["s"][inside], label="S", linestyle=":")
     output.set_ylabel("V")
     output.legend(loc="upper right")
-    output.set_title(f"one 5 MHz period, schematic, {corner}")
+    output.set_title(f"one 5 MHz period, high-side leg extracted, {corner}")
     for name, label in (("ipu", "pull-up"), ("imid", "mid switch"), ("ipd", "pull-down")):
         legs.plot(time, abs(data[name][inside]) * 1e3, label=label)
     legs.set_ylabel("|leg current|, mA")

@@ -1,0 +1,37 @@
+# Crossings
+
+The crossings are the corners where the specification's ranges meet in the least usual way. They are run outside CI by `make crossings`, which draws the leg and then runs the shortest bench of each block once at each crossing, without mismatch. The configurations are crossings/basil_crossings.toml and crossings/basil_highside_crossings.toml, and each adds its corners to the configuration it includes.
+
+| crossing | transistors | temperature | VDD | VHI, VMID | poly resistors and MIM capacitors |
+|---|---|---|---|---|---|
+| slow_cold_high_supply | ss | 0 C | 1.98 V | 10.0 V, 5.0 V | high |
+| fast_hot_low_supply | ff | 70 C | 1.62 V | 9.0 V, 4.5 V | low |
+| slow_passives_low | ss | 70 C | 1.62 V | 9.0 V, 4.5 V | low |
+| fast_passives_high | ff | 70 C | 1.98 V | 10.0 V, 5.0 V | high |
+
+## Results
+
+The figures below come from one `make crossings` run on the commit that added this page (merge 026ac2f and the pages written after it), with the high-side leg extracted from the drawing and every other block simulated from its schematic. The clamp and window benches place the clamp alone, from its schematic. Every row that the benches judge is met at every crossing, and no case failed.
+
+| bench | figure | limit | slow_cold_high_supply | fast_hot_low_supply | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|---|
+| tx | edge_ns | 20 at most | 12.25 | 14.04 | 15.55 | 13.03 |
+| tx | swing_v at VHI 9.0 V | 8.6 at least | 8.87 | 8.86 | 8.83 | 8.85 |
+| tx | energy_pj | 150 at most | 110.3 | 80.8 | 80.7 | 110.1 |
+| tx | levels_ok | 1 | 1 | 1 | 1 | 1 |
+| tx | min_bootstrap_v | | 4.54 | 4.00 | 3.97 | 4.52 |
+| tx | crowbar_pc | | 0.093 | 0.083 | 0.085 | 0.096 |
+| leg | rise_ns | 20 at most | 12.27 | 14.17 | 15.73 | 13.13 |
+| clamp | hold_ok | 1 | 1 | 1 | 1 | 1 |
+| window | window_low, of VHI | 0.025 to 0.04 | 0.032 | 0.033 | 0.032 | 0.035 |
+| window | window_high, of VHI | 0.025 to 0.04 | 0.033 | 0.033 | 0.033 | 0.034 |
+| window | vdd_trip_v | 1.0 to 1.45 | 1.40 | 1.17 | 1.28 | 1.23 |
+| window | stack_ua | 40 at most | 6.05 | 5.70 | 3.92 | 8.45 |
+| window | detect_na | 10 at most | 0.03 | 0.74 | 0.12 | 0.88 |
+| window | released_na | 100 at most | 1.44 | 2.26 | 0.84 | 2.64 |
+
+The energy row is set at typical, so the two figures near 110 pJ, at VHI 10.0 V, are printed for reference. The slowest edge, 15.55 ns in tx and 15.73 ns for the leg alone, is at slow_passives_low, as it is at slow_hot among the signed-off corners.
+
+## Not run at the crossings
+
+The power-up, start-up, wake, brownout, runt and soa benches were not run at the crossings. They take minutes to tens of minutes a corner, and `make crossings` runs only each block's shortest bench.
