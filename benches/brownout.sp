@@ -14,8 +14,10 @@
 .param periods={hold_up ? 2 : 3}
 .param burst_end={burst_start+periods*0.2u}
 
-* the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
-.option trtol=1
+* the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses;
+* under trapezoidal integration a returning vdd still flipped the translators inside one 2.8 ns step,
+* which swallowed the reset trigger's window, so gear integration is used as in the power-up benches
+.option trtol=1 method=gear
 
 * rails from sources that sink as well as source, through the board's source resistance
 vvdd vdd_src 0 pwl(0 0 {lead} 0 {lead+ramp} {vdd} {fall} {vdd} {fall+ramp} {vdd*level_vdd}
