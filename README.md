@@ -6,52 +6,73 @@ BASIL is a three-level transmit pulser for one CMUT element of a wearable ultras
  up   ─┐                      ┌─ one-shot ─ shifter ─ high-side latch ─ pull-up pair ─┐
  mid  ─┼─ translators (1.8 V ─┼─ one-shot ─ shifter ─ floating latch ─── mid switch ───┼── OUT ── 15 pF ∥ 20 kΩ
  down ─┘    to VMID)          └─ one-shot ──────────── latch, driver ─── pull-down pair ┘
-          clamp: rail detectors, holds, well selector, FLOOR switch and stack
+          clamp: VDD and VMID detectors, release window on the FLOOR stacks, holds,
+                 FLOOR switch and well selector
 ```
+
+The high-side leg (its shifter, the clamp and the pull-up pair) is drawn in Magic from the kit's device generators, and the whole pulser is simulated with that leg extracted. The other blocks are simulated from their schematics with estimated wire loads. The datasheet (doc/datasheet.md) describes pins and operation.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`) runs it on this commit, on the schematic (transistors with estimated wire loads; no block is drawn yet). The whole run took 1011 s on 8 cores. A row that is not met stands in `signoff/pending` with its reason.
+Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`) runs it, with the high-side leg extracted and every other block from its schematic ("extracted leg"), or with a block alone from its schematic ("schematic"). The brownout figures come from the bench as it runs under gear integration, `signoff sim signoff/basil.toml brownout` at the four corners on the same netlists. CI's whole run took 1548 s on 8 cores. The leg's own configuration, `signoff/basil_highside.toml`, ends SIGNOFF PASS. The whole pulser ends SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its best figure and its reason.
 
-| row | limit | figure (schematic) | where | status |
-|---|---|---|---|---|
-| edge, 10-90 % between adjacent levels | 20 ns at most | 15.54 ns (12.93 ns at tt) | tx, slow_hot | met on the schematic; the extracted high-side leg is pending |
-| swing at VHI 9.0 V | 8.6 V at least | 8.84 V | tx, slow_hot | met |
-| energy per 5 MHz period, load excluded | 150 pJ at most | 93.7 pJ | tx, tt | met |
-| function at typical (every commanded level reached) | 1 | 1 | tx, tt | met |
-| function at every corner | 1 | 1 at all four corners | tx | met |
-| quiescent, receive, all rails | 0.5 uA at most | 21.6 uA | rx, fast | pending |
-| quiescent at typical (stretch) | 0.05 uA at most | 0.479 uA | rx, tt | printed, gates nothing |
-| shoot-through, six orders, 1 us and 1 ms ramps | 100 uA at most | 119.6 uA at fast (19.4 uA at tt) | powerup, fast, VMID last | pending |
-| legs off before all rails are valid | 10 uA at most | 6902 uA at tt, 1 ms ramps with VHI last (0.9 uA at 1 us ramps) | powerup, tt | pending |
-| output settled to VMID after all rails are valid | 2 us at most | 226 us at slow, 1 ms ramps with VMID last (0.2 us at tt, 1 us ramps) | powerup, slow | pending |
-| start-up state, 50 mismatch samples, six orders | 1 in every sample | 0: 16 of 50 samples fail at slow, 47 of 50 at fast | startup | pending |
-| clamp holds with VHI first, releases after VDD (project row) | 1 | 1 at all four corners | clamp | met |
-| model rise time against transistors | 15 % at most | not built | | pending |
-| sequencer bench, reset test, flow violations and slacks | as the limits file | not built | | pending |
+| row | limit | worst figure | where | netlist | status |
+|---|---|---|---|---|---|
+| edge, 10-90 % between adjacent levels | 20 ns at most | 15.52 ns (12.94 ns at tt) | tx, slow_hot | extracted leg | met |
+| edge of the leg alone, VMID to VHI | 20 ns at most | 15.73 ns (12.99 ns at tt) | leg, slow_hot | extracted | met |
+| swing at VHI 9.0 V | 8.6 V at least | 8.83 V | tx, slow_hot | extracted leg | met |
+| energy per 5 MHz period, load excluded | 150 pJ at most | 92.6 pJ | tx, tt | extracted leg | met |
+| function at typical and at every corner | 1 | 1 | tx | extracted leg | met |
+| quiescent, receive, all rails | 0.5 uA at most | 0.206 uA | rx, fast | extracted leg | met |
+| quiescent at typical (stretch) | 0.05 uA at most | 0.019 uA | rx, tt | extracted leg | met |
+| shoot-through, six orders, 1 us and 1 ms ramps | 100 uA at most | 8.6 uA | powerup, fast | extracted leg | met |
+| legs off before the rails are valid | 10 uA at most | 2.8 uA | powerup, fast | extracted leg | met |
+| output settled to VMID after the rails are valid | 2 us at most | 0.46 us | powerup, slow | extracted leg | met |
+| start-up state, 50 mismatch samples, six orders | 1 in every sample | 1 | startup, slow and fast | extracted leg | met |
+| clamp and latches alone, 50 samples, 1 ms ramps | 1 in every sample | 1 | wake, slow and fast | extracted leg | met |
+| clamp holds with VHI first, releases after VDD | 1 | 1 | clamp | schematic | met |
+| release window, lower and upper edge | 0.025 to 0.04 of VHI | 0.032 to 0.035 at the four corners, 0.030 to 0.035 over 50 samples at tt | window | schematic | met |
+| VDD detector threshold | 1.0 to 1.45 V | 1.23 to 1.34 V at the four corners, 1.26 to 1.33 V over 50 samples at tt | window | schematic | met |
+| holding current of the stacks and window | 40 uA at most | 8.4 uA | window, fast | schematic | met |
+| holding current of the detectors | 10 nA at most | 0.88 nA | window, fast | schematic | met |
+| clamp current after release | 100 nA at most | 2.6 nA | window, fast | schematic | met |
+| runt overlap charge between two legs | 0.5 pC at most | 0.093 pC | runt, fast | extracted leg | met |
+| level after every runt | 1 | 1 | runt, slow and fast | extracted leg | met |
+| gate-source stress, g5v0d10v5 | 5.5 V at most | 5.68 V (5.40 V at tt) | soa, fast | extracted leg | pending |
+| gate-drain stress, g5v0d10v5 | 5.5 V at most | 5.65 V (5.38 V at tt) | soa, fast | extracted leg | pending |
+| drain-source stress, g5v0d10v5 | 10.5 V at most | 6.91 V | soa, fast | extracted leg | met |
+| brownout shoot-through | 100 uA at most | 20.1 uA | brownout, slow | extracted leg | met |
+| brownout, last level held through a VDD loss | 1 | 1 | brownout | extracted leg | met |
+| brownout legs off | 10 uA at most | 3543 uA (289 uA at tt) | brownout, slow_hot | extracted leg | pending |
+| brownout settle | 2 us at most | 3.05 us | brownout, fast | extracted leg | pending |
+| brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
+| brownout time with VHI - FLOOR above 5.5 V | 0 us | 3.80 us | brownout, fast | extracted leg | pending |
+| model rise time against transistors | 15 % at most | not built | | | pending |
+| sequencer bench, reset test, flow violations and slacks | as the limits file | not built | | | pending |
 
-Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.06 V (4.33 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.788 V (0.765 V), crowbar charge per edge 0.229 pC (0.207 pC). The receive current at tt is 0.477 uA from VHI, almost all of it the clamp's over-voltage detector.
+The stress rows miss on a node of the one-shots, and the brownout rows miss after a VMID collapse and in a VHI sag, which the clamp does not yet hold through (DR-18 of the design review). Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The crossings of the ranges, run outside CI, are in doc/crossings.md, and every figure there is met.
 
 ## Use
 
-The project needs `signoff` (the project's sign-off command, installed on the design machine) together with ngspice and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff` (the project's sign-off command, installed on the design machine), ngspice, Magic and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ```
 make setup && make tx        # Python packages, then the 5 MHz burst at typical
 make test                    # tests of the figure scripts
+make layout                  # draws the high-side leg into build/layout
 ```
 
-`make rx`, `make powerup`, `make startup`, `make clamp`, `make soa`, `make brownout` and `make runt` run the other benches at typical (`CORNER=slow_hot` picks another corner, and the runt rows stand at slow and fast), `make signoff` runs every check, and `make plots` redraws the datasheet's curves. CI runs `.ci/run`.
-
-`make layout` draws the high-side leg with Magic into `build/layout` (the shifter, the clamp and the pull-up pair), and `signoff run signoff/basil_highside.toml --only drawn` checks its DRC and LVS. No layout file is committed.
+`make rx`, `make powerup`, `make startup`, `make wake`, `make clamp`, `make window`, `make soa`, `make brownout` and `make runt` run the other benches at typical (`CORNER=slow_hot` picks another corner). The benches simulate the drawn leg once `make layout` has run. `make signoff` runs every check of the whole pulser, `make crossings` runs each block's shortest bench at the crossings, and `make plots` redraws the datasheet's curves. `signoff run signoff/basil_highside.toml` checks the drawn leg alone (DRC, LVS, extraction and its edge row). CI runs `.ci/run`. No layout file is committed.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block, `basil.sp` the top level |
+| layout | the Magic script that draws the high-side leg |
 | benches | ngspice decks, one per row group |
 | figures | the scripts that turn a bench's waveform into figures |
 | tests | tests of those scripts, their inputs in `tests/cases`, and planted faults in `tests/faults` |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | datasheet, design review, design notes |
+| signoff | the configurations, the locked limits and the pending list |
+| crossings | the configurations that add the crossing corners, run outside CI |
+| doc | datasheet, design review, crossings, design notes and plots |
