@@ -2,17 +2,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .powerup import RELEASE_VDD, RELEASE_VMID, RELEASE_WINDOW, VDD_MIN, VHI_MIN, VMID_TOLERANCE
 from .transmit import LEG_OFF, LEVELS
 from .waveform import WaveformError, average
 
 COLUMNS = ["out", "vdd", "vmid", "vhi", "floor", "ivdd", "ivmid", "ivhi", "iload", "ipu", "imid", "ipd",
            "up", "mid", "down"]
-VDD_MIN = 1.62
-VHI_MIN = 9.0
-VMID_TOLERANCE = 0.05
-FLOOR_VDD = 1.0
-FLOOR_VMID = 3.5
-FLOOR_WINDOW = 0.04
 SETTLE_TOLERANCE = 0.05
 STRESS_LIMIT = 5.5
 # the slow corner's rails sit exactly on the specification's minima, less the drop across the board's 1 ohm
@@ -49,8 +44,8 @@ def rails_valid(data):
 
 
 def release_floor(data):
-    return ((data["vdd"] >= FLOOR_VDD) & (data["vmid"] >= FLOOR_VMID)
-            & (np.abs(data["vmid"] - data["vhi"] / 2) <= FLOOR_WINDOW * data["vhi"]))
+    return ((data["vdd"] >= RELEASE_VDD) & (data["vmid"] >= RELEASE_VMID)
+            & (np.abs(data["vmid"] - data["vhi"] / 2) <= RELEASE_WINDOW * data["vhi"]))
 
 
 def regained(data, condition, after, name):
@@ -85,7 +80,7 @@ def delivered(data, start, end):
 def held_level(data, timeline):
     """1 when OUT keeps the level of the last command given while VDD was still up, through the low hold."""
     time = data["time"]
-    powered = np.flatnonzero((data["vdd"] >= FLOOR_VDD) & (time <= timeline.fall + timeline.ramp))
+    powered = np.flatnonzero((data["vdd"] >= RELEASE_VDD) & (time <= timeline.fall + timeline.ramp))
     if len(powered) == 0:
         raise WaveformError("vdd never up before the event")
     last = powered[-1]
