@@ -14,7 +14,7 @@ The high-side leg (its shifter, the clamp and the pull-up pair) is drawn in Magi
 
 ## Results
 
-Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`) runs it, with the high-side leg extracted and every other block from its schematic ("extracted leg"), or with a block alone from its schematic ("schematic"). CI's whole run took 1488 s on 8 cores. The leg's own configuration, `signoff/basil_highside.toml`, ends SIGNOFF PASS. The whole pulser ends SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its best figure and its reason.
+Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`) runs it, with the high-side leg extracted and every other block from its schematic ("extracted leg"), or with a block alone from its schematic ("schematic"). CI's whole run took 1486 s on 8 cores. The leg's own configuration, `signoff/basil_highside.toml`, ends SIGNOFF PASS. The whole pulser ends SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its best figure and its reason.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|

@@ -24,7 +24,7 @@ Through a VDD loss in transmit the output keeps the level of the last command un
 
 ## Results
 
-Every figure comes from `signoff run signoff/basil.toml` as CI runs it, 1488 s on 8 cores, with the high-side leg extracted from its drawing and the other blocks from their schematics ("extracted leg"), or with the clamp alone from its schematic ("schematic"). The leg's own configuration ends SIGNOFF PASS, and the whole pulser ends SIGNOFF OPEN with every miss listed in `signoff/pending`.
+Every figure comes from `signoff run signoff/basil.toml` as CI runs it, 1486 s on 8 cores, with the high-side leg extracted from its drawing and the other blocks from their schematics ("extracted leg"), or with the clamp alone from its schematic ("schematic"). The leg's own configuration ends SIGNOFF PASS, and the whole pulser ends SIGNOFF OPEN with every miss listed in `signoff/pending`.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
