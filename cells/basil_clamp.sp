@@ -84,7 +84,7 @@ xfloor_b vmid floor_gate floor_mid floor_mid sky130_fd_pr__nfet_g5v0d10v5 w=20 l
 xfloor_drive_p floor_drive_top hold_hi vhi well sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfloor_drive_cascode floor_gate floor floor_drive_top floor_drive_top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * floor_drive_top floats between two off devices while the clamp holds, and wire capacitance to rel
-* and vss left it near 3.5 V, 6.5 V under hold_hi; this diode from floor catches it half a volt below
+* and vss left it near 3.5 V, 6.5 V under hold_hi; this diode from floor catches it about 0.3 V below
 * floor, and is off once the driver lifts the node at the release
 xfloor_drive_clamp floor floor floor_drive_top floor sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * held on the middle node: with vmid absent, a gate at floor would turn the switch on
