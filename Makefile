@@ -16,8 +16,10 @@ $(BENCHES):
 signoff:
 	signoff run $(CONFIG)
 
-plots: tx
+# from the run folders that `make signoff` or CI leaves, and the drawn leg
+plots:
 	PYTHONPATH=. python3 doc/plots/make_plots.py --corner $(CORNER)
+	klayout -zz -r doc/plots/layout_png.py
 
 # the drawn high-side leg, written into build/layout
 LAYOUT_CELLS := basil_highside basil_highside_shifter basil_pullup basil_clamp
