@@ -10,9 +10,7 @@ module basil_sequencer_tb #(
     real vmid_rail = 4.75;
     real vss_rail  = 0.0;
 
-    // A level of the burst is judged on the model only if it lasts 5 ticks or more, because
-    // shorter ones are not expected to settle. Burst levels must come within 5 % of VHI of their
-    // rail, and wait and receive must stay settled (within 5 % of VMID) from 5 ticks after mid.
+    // Shorter levels than SETTLE_TICKS are not expected to settle, so the model is not judged on them.
     localparam int  SETTLE_TICKS   = 5;
     localparam real BURST_FRACTION = 0.05;
     localparam real HOLD_FRACTION  = 0.05;
@@ -65,6 +63,8 @@ module basil_sequencer_tb #(
     int failures = 0;
     int checks = 0;
     int reported = 0;
+    real worst_level_error = 0.0;
+    real worst_hold_error = 0.0;
 
     function automatic void check(bit pass, string message);
         checks++;
@@ -222,6 +222,11 @@ module basil_sequencer_tb #(
             burst_runs++;
             if (expected_runs[i].length >= SETTLE_TICKS) begin
                 real level_out = out_seen[position - 1];
+                real error = level_out - target_of(expected_runs[i].level);
+                if (error < 0.0)
+                    error = -error;
+                if (error > worst_level_error)
+                    worst_level_error = error;
                 check(level_out >= target_of(expected_runs[i].level) - BURST_FRACTION * vhi_rail
                       && level_out <= target_of(expected_runs[i].level) + BURST_FRACTION * vhi_rail,
                       $sformatf("%s: out %.3f V at the end of level %0d (%s)", name, level_out, i,
@@ -234,7 +239,12 @@ module basil_sequencer_tb #(
         for (int i = burst_length - 1; i >= 0 && expected[i] == MID; i--)
             hold_start = i;
         settled_ok = 1'b1;
-        for (int i = burst_length; i < busy_length; i++)
+        for (int i = burst_length; i < busy_length; i++) begin
+            real error = out_seen[i] - vmid_rail;
+            if (error < 0.0)
+                error = -error;
+            if (i >= hold_start + SETTLE_TICKS && error > worst_hold_error)
+                worst_hold_error = error;
             if (i >= hold_start + SETTLE_TICKS
                 && (out_seen[i] < vmid_rail * (1.0 - HOLD_FRACTION)
                     || out_seen[i] > vmid_rail * (1.0 + HOLD_FRACTION))) begin
@@ -242,6 +252,7 @@ module basil_sequencer_tb #(
                     check(0, $sformatf("%s: out %.3f V at tick %0d of wait or receive", name, out_seen[i], i));
                 settled_ok = 1'b0;
             end
+        end
         if (settled_ok && busy_length > burst_length)
             check(1, "");
 
@@ -340,14 +351,15 @@ module basil_sequencer_tb #(
         reset_case("reset_in_receive", 1, 5, 1, 10, 40, 45);
         run_case("after_reset", 0, 5, 2, 10, 10);
 
-        $display("%0d checks run", checks);
+        $display("%0d checks run, largest model error %.3f V at a burst level and %.3f V in wait or receive",
+                 checks, worst_level_error, worst_hold_error);
         $display("failures = %0d", failures);
         $finish;
     end
 
     // watchdog by simulated time
     initial begin
-        #10ms;
+        #6ms;
         $fatal(1, "sequencer bench did not finish");
     end
 
