@@ -1,5 +1,3 @@
-// A start is taken only while idle and is ignored during a burst, wait or receive.
-// A zero quarter or pulse count skips the burst, a zero wait or receive skips that phase, and all of them zero leave the sequencer idle.
 module basil_sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -39,17 +37,20 @@ module basil_sequencer (
     assign holding   = state == WAIT || state == RECEIVE;
     assign hold_done = hold == 16'd0;
 
+    // A start is taken only while idle and is ignored during a burst, wait or receive.
     logic launch, burst_ok, quarter_end, burst_end;
     assign launch      = idle && start;
     assign burst_ok    = quarter_ticks != 8'd0 && pulse_count != 8'd0;
     assign quarter_end = bursting && tick == 8'd0;
     assign burst_end   = quarter_end && quarter == 2'd3 && periods_left == 8'd0;
 
-    // wait and receive lengths seen at the end of the burst
+    // wait and receive lengths, from the inputs on a start that skips the burst
     logic [15:0] next_wait, next_receive;
     assign next_wait    = idle ? wait_ticks : wait_held;
     assign next_receive = idle ? receive_ticks : receive_held;
 
+    // A zero quarter or pulse count skips the burst, a zero wait or receive skips that phase,
+    // and a start with all of them zero leaves the sequencer idle.
     logic enter_hold;
     assign enter_hold = (launch && !burst_ok) || burst_end;
 
