@@ -62,14 +62,25 @@ def edge_name(before, after):
 
 
 def exponential(time, out, begin, end, before, after):
-    """Start and time constant of the exponential that crosses 10 % and 90 % of the step where out does."""
+    """Start and time constant of the exponential from before to after that, measured like out, crosses
+    10 % and 90 % of its step where out does."""
     rising = after > before
     first = crossing(time, out, before + 0.1 * (after - before), begin, end, rising)
     last = crossing(time, out, before + 0.9 * (after - before), begin, end, rising)
     if math.isnan(first) or math.isnan(last):
         raise WaveformError(f"the edge after {begin:.4g} s never completes")
-    tau = (last - first) / math.log(9.0)
-    return first - tau * math.log(10.0 / 9.0), tau
+
+    # the settled level is read just before the next command, where an exponential still lacks a fraction
+    # (residual) of its step, and that moves its own 10 and 90 % points
+    residual = 0.0
+    for _ in range(50):
+        low = -math.log(1.0 - 0.1 * (1.0 - residual))
+        high = -math.log(1.0 - 0.9 * (1.0 - residual))
+        tau = (last - first) / (high - low)
+        start = first - tau * low
+        window = min(SETTLE_WINDOW, end - start)
+        residual = tau / window * (math.exp(-(end - window - start) / tau) - math.exp(-(end - start) / tau))
+    return start, tau
 
 
 def on_resistance(rail, level, load):
