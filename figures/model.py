@@ -41,9 +41,9 @@ def pulses(time, values, threshold):
 def commands(data):
     """(time, level) of every command that rises from the first up on, at VDD/2 with VDD valid."""
     found = []
+    half = 0.5 * data["vdd"]
+    valid = data["vdd"] > transmit.VDD_VALID
     for level in LEVELS:
-        half = 0.5 * data["vdd"]
-        valid = data["vdd"] > transmit.VDD_VALID
         for when, rising in transitions(data["time"], np.where(valid, data[level] - half, -1.0), 0.0):
             if rising:
                 found.append((when, level))
@@ -114,16 +114,15 @@ def pulse_energy(chain, steps, quarter):
     """Chain energy over the last period, shared among the command pulses in it."""
     start = steps[-4][0]
     end = start + 4 * quarter
-    time = chain["time"]
-    energy = integral(time, chain["vdd"] * chain["ivdd"], start, end) + integral(time, chain["vmid"] * chain["ivmid"], start, end)
+    energy = sum(integral(chain["time"], chain[rail] * chain["i" + rail], start, end) for rail in ("vdd", "vmid"))
     return energy / 4
 
 
 def extract(chain, stage, load, capacitance, step):
     """Parameters of the model from the command chain and the output stage at one corner."""
     steps = chain_steps(chain)
-    if len(steps) < 5:
-        raise WaveformError(f"{len(steps)} pattern steps in the chain record, the last period needs five")
+    if len(steps) < 4:
+        raise WaveformError(f"{len(steps)} pattern steps in the chain record, fewer than one period")
     quarter = float(np.median(np.diff([when for when, _, _ in steps])))
     # the pattern's set pulses are the last ones of both runs
     stage_sets = set_pulses(stage, 0.5 * stage["vmid"][-1])[-len(steps):]
@@ -133,7 +132,7 @@ def extract(chain, stage, load, capacitance, step):
 
     time, out = stage["time"], stage["out"]
     rails = {"up": stage["vhi"][-1], "mid": stage["vmid"][-1], "down": 0.0}
-    # the stage run has no commands of its own; each stands as far ahead of its set pulse as in the chain
+    # the stage run has no commands, so each is placed as far ahead of its set pulse as in the chain
     moments = [shift[rise] - (rise - when) for when, _, rise in steps] + [time[-1]]
     values = {"step": step, "r_load": load, "c_load": capacitance}
     levels = {}

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from figures import model, transmit
-from figures.waveform import WaveformError, load
+from figures.waveform import WaveformError, load, value_at
 
 ROOT = os.getcwd()
 BENCHES = os.path.join(ROOT, "benches")
@@ -59,7 +59,8 @@ def simulate(name, columns, folder):
 
 
 def write_pulses(path, chain, steps):
-    """PWL sources that replay the chain's set and reset pulses, from the release on, for the stage deck."""
+    """PWL sources that replay the chain's set and reset pulses, from PULSE_LEAD before its pattern on, for the
+    stage deck."""
     vmid = chain["vmid"][-1]
     origin = steps[0][0] - PULSE_LEAD
     with open(path, "w") as handle:
@@ -135,11 +136,11 @@ def main():
 
         start, quarter, periods = pattern
         last = start + (periods - 1) * 4 * quarter
-        time = behaviour["time"]
-        model_energy = np.interp(last + 4 * quarter, time, behaviour["energy"]) - np.interp(last, time, behaviour["energy"])
+        time, energy = behaviour["time"], behaviour["energy"]
+        model_energy = value_at(time, energy, last + 4 * quarter) - value_at(time, energy, last)
         transistor_energy = transmit.energy(pulser, last, last + 4 * quarter)
-    except (BenchError, WaveformError, OSError) as error_message:
-        print(f"model: {error_message}", file=sys.stderr)
+    except (BenchError, WaveformError, OSError) as failure:
+        print(f"model: {failure}", file=sys.stderr)
         return 1
 
     print(f"rise_error_pct = {error:.6g}")
