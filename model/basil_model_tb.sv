@@ -37,10 +37,10 @@ module basil_model_tb;
         end
     end
 
-    // record from one quarter before the pattern
+    // record from one quarter before the pattern to one sample past its end
     initial begin
         #((start - quarter) * 1e9);
-        while ($realtime <= stop * 1e9 + 1e-3) begin
+        while ($realtime <= (stop + sample) * 1e9) begin
             $fdisplay(record, "%.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.6e", $realtime * 1e-9, out, vhi, vmid, vdd,
                       up * vdd, mid * vdd, down * vdd, dut.energy);
             #(sample * 1e9);

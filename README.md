@@ -54,7 +54,7 @@ The stress rows miss on a node of the one-shots, and the brownout rows miss afte
 
 ## Use
 
-The project needs `signoff` (the project's sign-off command, installed on the design machine), ngspice, Magic and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff` (the project's sign-off command, installed on the design machine), ngspice, Icarus Verilog, Magic and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ```
 make setup && make tx        # Python packages, then the 5 MHz burst at typical
@@ -62,7 +62,7 @@ make test                    # tests of the figure scripts
 make layout                  # draws the high-side leg into build/layout
 ```
 
-`make rx`, `make powerup`, `make startup`, `make wake`, `make clamp`, `make window`, `make soa`, `make brownout` and `make runt` run the other benches at typical (`CORNER=slow_hot` picks another corner). The benches simulate the drawn leg once `make layout` has run. `make signoff` runs every check of the whole pulser, `make crossings` runs each block's shortest bench at the crossings, and `make plots` redraws the datasheet's curves. `signoff run signoff/basil_highside.toml` checks the drawn leg alone (DRC, LVS, extraction and its edge row). CI runs `.ci/run`. No layout file is committed.
+`make rx`, `make powerup`, `make startup`, `make wake`, `make clamp`, `make window`, `make soa`, `make brownout`, `make runt` and `make model` run the other benches at typical (`CORNER=slow_hot` picks another corner). The benches simulate the drawn leg once `make layout` has run. `make signoff` runs every check of the whole pulser, `make crossings` runs each block's shortest bench at the crossings, `make plots` redraws the datasheet's curves, and `make model-params` writes the model's typical parameters (model/basil_tt.params) from the model bench. `signoff run signoff/basil_highside.toml` checks the drawn leg alone (DRC, LVS, extraction and its edge row). CI runs `.ci/run`. No layout file is committed.
 
 ## Layout of the repository
 
@@ -75,4 +75,5 @@ make layout                  # draws the high-side leg into build/layout
 | tests | tests of those scripts, their inputs in `tests/cases`, and planted faults in `tests/faults` |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configurations that add the crossing corners, run outside CI |
-| doc | datasheet, design review, crossings, design notes and plots |
+| model | the real-number SystemVerilog model, its Icarus bench, the script of the model bench and the typical parameters |
+| doc | datasheet, design review, crossings, the model, design notes and plots |
