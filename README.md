@@ -47,10 +47,10 @@ Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`)
 | brownout settle | 2 us at most | 3.05 us | brownout, fast | extracted leg | pending |
 | brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
 | brownout time with VHI - FLOOR above 5.5 V | 0 us | 3.80 us | brownout, fast | extracted leg | pending |
-| model rise time against transistors | 15 % at most | not built | | | pending |
+| model rise time against transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | extracted leg | met |
 | sequencer bench, reset test, flow violations and slacks | as the limits file | not built | | | pending |
 
-The stress rows miss on a node of the one-shots, and the brownout rows miss after a VMID collapse and in a VHI sag, which the clamp does not yet hold through (DR-18 of the design review). Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The crossings of the ranges, run outside CI, are in doc/crossings.md, and every figure there is met.
+The model row comes from `signoff sim signoff/basil.toml model` run once at each corner, not from the CI run (doc/model.md). The stress rows miss on a node of the one-shots, and the brownout rows miss after a VMID collapse and in a VHI sag, which the clamp does not yet hold through (DR-18 of the design review). Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The crossings of the ranges, run outside CI, are in doc/crossings.md, and every figure there is met.
 
 ## Use
 

@@ -57,10 +57,10 @@ Every figure comes from `signoff run signoff/basil.toml` as CI runs it, 1486 s o
 | brownout settle | 2 us at most | 3.05 us | brownout, fast | extracted leg | pending |
 | brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
 | brownout time with VHI - FLOOR above 5.5 V | 0 us | 3.80 us | brownout, fast | extracted leg | pending |
-| model rise time against transistors | 15 % at most | not built | | | pending |
+| model rise time against transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | extracted leg | met |
 | sequencer bench, reset test, flow violations and slacks | as the limits file | not built | | | pending |
 
-Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The drawn leg covers 9642 um². At the crossings of the ranges (doc/crossings.md), run outside CI, every figure of tx, the leg, the clamp and the window is met, with the slowest edge 15.55 ns with slow transistors and low passives at 70 C.
+The model row comes from `signoff sim signoff/basil.toml model` run once at each corner, not from the CI run, and doc/model.md describes the model and its bench. Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The drawn leg covers 9642 um². At the crossings of the ranges (doc/crossings.md), run outside CI, every figure of tx, the leg, the clamp and the window is met, with the slowest edge 15.55 ns with slow transistors and low passives at 70 C.
 
 ![one period of the burst at tt](plots/tx_tt.png)
 
@@ -70,4 +70,4 @@ The plot shows one steady 5 MHz period at tt from `make plots`, which runs the t
 
 A VMID collapse after release is not held through. FLOOR follows VMID down through the closed switch, so the high side sees up to VHI across its oxides for about 3.6 us until VMID returns, and the mid switch conducts up to 3.5 mA at slow_hot while VMID comes back. In a VHI sag to half, the mid switch stays on with S at VMID, where its hold from VMID has no gate drive (231 uA at tt). Three attempts at a re-hold on a falling VMID are recorded in the design notes, and none is kept.
 
-The one-shots' long-channel tap inverters are kicked above VMID by their own gate-drain capacitance as their input rises, which gives 5.68 V gate to source and 5.65 V gate to drain at fast against 5.5 V. The one-shots also take more than their share of the energy budget (about 33 pJ a period at tt, with their VMID metered apart in a burst that the project does not keep), although the energy row is met. The model, the sequencer and its flow are not built.
+The one-shots' long-channel tap inverters are kicked above VMID by their own gate-drain capacitance as their input rises, which gives 5.68 V gate to source and 5.65 V gate to drain at fast against 5.5 V. The one-shots also take more than their share of the energy budget (about 33 pJ a period at tt, with their VMID metered apart in a burst that the project does not keep), although the energy row is met. The sequencer and its flow are not built.
