@@ -47,14 +47,14 @@ Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`)
 | brownout settle | 2 us at most | 3.05 us | brownout, fast | extracted leg | pending |
 | brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
 | brownout time with VHI - FLOOR above 5.5 V | 0 us | 3.80 us | brownout, fast | extracted leg | pending |
-| model rise time against transistors | 15 % at most | not built | | | pending |
+| model rise time against transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | extracted leg | met |
 | sequencer bench, reset test, flow violations and slacks | as the limits file | not built | | | pending |
 
-The stress rows miss on a node of the one-shots, and the brownout rows miss after a VMID collapse and in a VHI sag, which the clamp does not yet hold through (DR-18 of the design review). Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The crossings of the ranges, run outside CI, are in doc/crossings.md, and every figure there is met.
+The model row comes from `signoff sim signoff/basil.toml model` run once at each corner, not from the CI run (doc/model.md). The stress rows miss on a node of the one-shots, and the brownout rows miss after a VMID collapse and in a VHI sag, which the clamp does not yet hold through (DR-18 of the design review). Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The crossings of the ranges, run outside CI, are in doc/crossings.md, and every figure there is met.
 
 ## Use
 
-The project needs `signoff` (the project's sign-off command, installed on the design machine), ngspice, Magic and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff` (the project's sign-off command, installed on the design machine), ngspice, Icarus Verilog, Magic and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ```
 make setup && make tx        # Python packages, then the 5 MHz burst at typical
@@ -62,7 +62,7 @@ make test                    # tests of the figure scripts
 make layout                  # draws the high-side leg into build/layout
 ```
 
-`make rx`, `make powerup`, `make startup`, `make wake`, `make clamp`, `make window`, `make soa`, `make brownout` and `make runt` run the other benches at typical (`CORNER=slow_hot` picks another corner). The benches simulate the drawn leg once `make layout` has run. `make signoff` runs every check of the whole pulser, `make crossings` runs each block's shortest bench at the crossings, and `make plots` redraws the datasheet's curves. `signoff run signoff/basil_highside.toml` checks the drawn leg alone (DRC, LVS, extraction and its edge row). CI runs `.ci/run`. No layout file is committed.
+`make rx`, `make powerup`, `make startup`, `make wake`, `make clamp`, `make window`, `make soa`, `make brownout`, `make runt` and `make model` run the other benches at typical (`CORNER=slow_hot` picks another corner). The benches simulate the drawn leg once `make layout` has run. `make signoff` runs every check of the whole pulser, `make crossings` runs each block's shortest bench at the crossings, `make plots` redraws the datasheet's curves, and `make model-params` writes the model's typical parameters (model/basil_tt.params) from the model bench. `signoff run signoff/basil_highside.toml` checks the drawn leg alone (DRC, LVS, extraction and its edge row). CI runs `.ci/run`. No layout file is committed.
 
 ## Layout of the repository
 
@@ -75,4 +75,5 @@ make layout                  # draws the high-side leg into build/layout
 | tests | tests of those scripts, their inputs in `tests/cases`, and planted faults in `tests/faults` |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configurations that add the crossing corners, run outside CI |
-| doc | datasheet, design review, crossings, design notes and plots |
+| model | the real-number SystemVerilog model, its Icarus bench, the script of the model bench and the typical parameters |
+| doc | datasheet, design review, crossings, the model, design notes and plots |
