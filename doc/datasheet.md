@@ -1,6 +1,16 @@
 # BASIL datasheet
 
-BASIL drives one CMUT element between ground, VMID and VHI. Three one-hot commands from the 1.8 V transmit sequencer choose the level. Each command is translated to the VMID domain and turned by a current-starved one-shot into set and reset pulses. A rising command first resets the other legs and sets its own leg after a break-before-make delay. The pull-up and the mid switch are held by latches that pulse-triggered level shifters write, and the pull-down by a static latch in the VMID domain, so a receive hold costs leakage alone. A power-on state clamp holds every latch off until the rails are valid.
+BASIL drives one CMUT element of a wearable ultrasound probe between ground, a mid rail VMID and a high rail VHI of 9 to 10 V, at 5 MHz with edges under 20 ns, on SKY130. Three one-hot commands from a 1.8 V transmit sequencer choose the level. Each command is translated to the VMID domain and turned by a current-starved one-shot into set and reset pulses. The pull-up and the mid switch are held by latches that pulse-triggered level shifters write, and the pull-down by a static latch in the VMID domain, so the gate states stay latched with leakage alone while the element listens. A power-on state clamp holds every latch in the state that turns its output device off until all three rails are valid.
+
+```
+ up   ─┐                      ┌─ one-shot ─ shifter ─ high-side latch ─ pull-up pair ─┐
+ mid  ─┼─ translators (1.8 V ─┼─ one-shot ─ shifter ─ floating latch ─── mid switch ───┼── OUT ── 15 pF ∥ 20 kΩ
+ down ─┘    to VMID)          └─ one-shot ──────────── latch, driver ─── pull-down pair ┘
+          clamp: VDD and VMID detectors, release window on the FLOOR stacks, holds,
+                 FLOOR switch and well selector
+```
+
+The IP is delivered as transistor-level SPICE subcircuits (`cells/`), a Magic script that draws the high-side leg (`layout/`), a real-number SystemVerilog model (`model/`) and the transmit sequencer in synthesisable SystemVerilog (`rtl/`).
 
 ## Pins
 
@@ -9,24 +19,66 @@ BASIL drives one CMUT element between ground, VMID and VHI. Three one-hot comman
 | up, mid, down | in | 0 to VDD | one-hot level command; two or more asserted count as none |
 | out | out | 0 to VHI | transducer terminal |
 | vdd | supply | 1.62 to 1.98 V | translator inputs |
-| vmid | supply | VHI/2 within 5 %, 4.5 to 5.0 V | low-side domain, FLOOR of the high side after release |
+| vmid | supply | VHI/2 within 5 %, 4.5 to 5.0 V | low-side domain, CMUT bias, FLOOR of the high side after release |
 | vhi | supply | 9.0 to 10.0 V | high-side domain, clamp and shifters |
 | vhi_pullup | supply | VHI | source of the pull-up pair, bonded to VHI on its own run from the pad |
 | vss | supply | 0 V | pull-down source and substrate |
 
+The operating range is 0 to 70 C, and the load is a transducer model of 15 pF in parallel with 20 kΩ.
+
 ## Operation
 
-The legs are sized for 5 mA with 4.5 V of drive at ss, 70 C, which is their slowest case, so every edge between adjacent levels is set by the 15 pF load and stays well inside 20 ns. The mid switch is two NMOS in series on a common source S, in a deep n-well on S, with a 4 pF MIM bootstrap that is refreshed from VMID whenever OUT is at ground and topped up from VHI after release. The pull-up pair has its own supply pin, so its switching current stays off the VHI run that feeds the shifter and the clamp.
+### Transmit
 
-At power-up the clamp holds the pull-up gate at VHI, the mid-switch gate at S, the pull-down gate at VSS and every translator output low. Until release, FLOOR sits at VHI/2 between two stacks of three matched PMOS units, so the high side never sees more than half of VHI whatever VMID does. The release window compares VMID with taps at 7/15 and 8/15 of VHI on the middle of the stacks and steers the stacks' own current, so it allows the release only while VMID lies within about 0.033 of VHI from VHI/2. A VDD detector (about 1.3 V) and a VMID detector (about 3.5 V) must both have fired, and they draw no current except while a rail crosses its threshold. The high side releases first and closes the FLOOR switch to VMID, then the low side releases, so the mid command that the sequencer holds arrives as a fresh edge and the output settles to VMID. The release cuts the stacks off, and the clamp then draws only leakage (2.6 nA at fast). A VHI loss or sag after release holds the high side again and re-arms the window.
+A rising command first resets the latches of the other legs and sets its own leg after a current-starved delay, so break before make is analog and needs no clock. A pulse, once started, runs to full width, and every latch is rewritten at each command edge, so a lost or runt pulse never outlives the next command. The reference waveform is return to mid at 5 MHz (up, mid, down, mid, 50 ns each), in which every edge lies between adjacent levels and the mid switch turns on and off twice a period.
 
-Through a VDD loss in transmit the output keeps the level of the last command until VDD returns, and the sequencer's mid command then takes it back to VMID.
+The legs are sized for 5 mA with 4.5 V of drive at ss, 70 C, which is their slowest case, so each edge is set mostly by the 15 pF load. The mid switch is two NMOS in series on a common source S, in a deep n-well on S, with a 4 pF MIM bootstrap that is refreshed from VMID whenever OUT is at ground and topped up from VHI after release. The pull-up pair has its own supply pin, so its switching current stays off the VHI run that feeds the shifter and the clamp.
+
+### Receive
+
+With mid held, every latch keeps its state with no static current. The quiescent row covers the pulser's transistor blocks on all three rails. The sequencer counts the receive time with its clock running, so its current is logic current and is given beside that row from the flow's power report.
+
+### Power-up and release
+
+At power-up the clamp holds the pull-up gate at VHI, the mid-switch gate at S, the pull-down gate at VSS and every translator output low. Until release, FLOOR sits at VHI/2 between two stacks of three matched PMOS units, so the high side never sees more than half of VHI whatever VMID does. The release window compares VMID with taps at 7/15 and 8/15 of VHI on the middle of the stacks and steers the stacks' own current, so it allows the release only while VMID lies within about 0.033 of VHI from VHI/2. A VDD detector (about 1.3 V) and a VMID detector (about 3.5 V) must both have fired, and they draw no current except while a rail crosses its threshold. The high side releases first and closes the FLOOR switch to VMID, then the low side releases, so the mid command that the sequencer holds after reset arrives as a fresh edge and the output settles to VMID. The release cuts the stacks off, and the clamp then draws only leakage.
+
+### Supply loss
+
+A VHI loss or sag after release holds the high side again and re-arms the window. Through a VDD loss in transmit the output keeps the level of the last command until VDD returns, and the sequencer's mid command then takes it back to VMID. A VMID collapse after release is not held through (see Exceptions).
+
+## Transmit sequencer
+
+`rtl/basil_sequencer.sv` runs from a 100 MHz clock on sky130_fd_sc_hd. A start strobe taken while idle captures the settings and launches a burst. After the last period the sequencer holds mid through the wait and the receive time, and busy falls at the end of receive. A start while busy is ignored. Reset is asynchronous and sets the command to mid.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | 100 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | start strobe, one clock wide |
+| mode | in | 1 | 0 return to mid, 1 bipolar |
+| quarter_ticks | in | 8 | quarter period in clock ticks (5 for 5 MHz) |
+| pulse_count | in | 8 | periods in the burst |
+| wait_ticks | in | 16 | ticks at mid after the burst, before receive |
+| receive_ticks | in | 16 | ticks at mid for receive |
+| up, mid, down | out | 1 each | one-hot level command to the pulser, from flip-flops |
+| busy | out | 1 | high from the start until receive ends |
+
+| mode | one period |
+|---|---|
+| 0, return to mid | up, mid, down, mid, each quarter_ticks |
+| 1, bipolar | up for 2 × quarter_ticks, down for 2 × quarter_ticks |
+
+A zero quarter_ticks or pulse_count skips the burst, and a zero wait_ticks or receive_ticks skips that phase. Two latch-based clock gates leave only the 16-bit hold counter clocked through wait and receive. doc/sequencer.md gives the full timing and its testbenches.
+
+## Real-number model
+
+`model/basil_model.sv` has the ports of the pulser, with out and the rails as reals. Each leg pulls OUT towards its rail through its on-resistance against the load, with one time constant and one delay for each of the four edges, and every command edge adds its energy. Two or more commands asserted, or none, leave every leg off. Every number comes from a parameter file that the model bench writes from block runs at the same corner, and `model/basil_tt.params` holds the typical corner for the sequencer's testbench. doc/model.md gives the equations and the extraction.
 
 ## Results
 
-Every figure comes from `signoff run signoff/basil.toml` as CI runs it, 1486 s on 8 cores, with the high-side leg extracted from its drawing and the other blocks from their schematics ("extracted leg"), or with the clamp alone from its schematic ("schematic"). The leg's own configuration ends SIGNOFF PASS, and the whole pulser ends SIGNOFF OPEN with every miss listed in `signoff/pending`.
+Figures are tagged by the netlist that produced them: "extracted leg" is the whole pulser with the high-side leg extracted from its drawing and every other block from its schematic, "extracted" is the drawn leg alone, "schematic" is a block alone from its schematic, "model" is the real-number model with parameters from that corner's block runs, and "logic" and "flow" are the sequencer's RTL and its routed netlist. Every circuit figure comes from `signoff run` as CI (`.ci/run`) ran it on commit e4c572f in 1486 s on 8 cores, unless the table names another run. The leg's own configuration ends SIGNOFF PASS, and the whole pulser ends SIGNOFF OPEN with every miss listed in `signoff/pending`.
 
-| row | limit | worst figure | where | netlist | status |
+| row | limit | worst figure | bench and corner | netlist | status |
 |---|---|---|---|---|---|
 | edge, 10-90 % between adjacent levels | 20 ns at most | 15.52 ns (12.94 ns at tt) | tx, slow_hot | extracted leg | met |
 | edge of the leg alone, VMID to VHI | 20 ns at most | 15.73 ns (12.99 ns at tt) | leg, slow_hot | extracted | met |
@@ -57,17 +109,38 @@ Every figure comes from `signoff run signoff/basil.toml` as CI runs it, 1486 s o
 | brownout settle | 2 us at most | 3.05 us | brownout, fast | extracted leg | pending |
 | brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
 | brownout time with VHI - FLOOR above 5.5 V | 0 us | 3.80 us | brownout, fast | extracted leg | pending |
-| model rise time against transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | extracted leg | met |
-| sequencer bench, reset test, flow violations and slacks | as the limits file | not built | | | pending |
+| model rise time against the transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | model against extracted leg | met |
+| sequencer testbench around the model | 0 failures | 0 of 3873 checks | sequencer, once | logic and model | met |
+| unknown outputs after reset | 0 | 0 | reset, once | logic | met |
 
-The model row comes from `signoff sim signoff/basil.toml model` run once at each corner, not from the CI run, and doc/model.md describes the model and its bench. Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The drawn leg covers 9642 um². At the crossings of the ranges (doc/crossings.md), run outside CI, every figure of tx, the leg, the clamp and the window is met, with the slowest edge 15.55 ns with slow transistors and low passives at 70 C.
+The model and logic rows come from `signoff sim signoff/basil.toml BENCH` run once at each corner on merge 827f1bb, not from the CI run above.
+
+Figures printed beside the rows, worst over the four corners (tt in brackets), extracted leg: lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The model's energy per period is within 2.6 % of the transistors' at every corner (92.6 pJ against 92.5 pJ at tt), and the command chain (translators, one-shots and the sequencer buffers) takes 9.67 pJ a command pulse at tt in the model bench's chain run. The drawn leg covers 9642 um².
+
+## Curves
 
 ![one period of the burst at tt](plots/tx_tt.png)
 
-The plot shows one steady 5 MHz period at tt from `make plots`, which runs the tx bench with the high-side leg extracted: OUT with the bootstrap node BST and the mid switch's source S above, and the three leg currents below.
+One steady 5 MHz period at tt, extracted leg: OUT with the bootstrap node BST and the mid switch's source S above, and the three leg currents below. From the tx run of CI on commit e4c572f, drawn by `make plots`.
 
-## Known limits
+![power-up in each rail order at tt](plots/powerup_tt.png)
+
+Power-up in each of the six rail orders with 1 us ramps at tt, extracted leg. OUT stays at ground until the last rail is valid and then settles to VMID. From the powerup run of CI on commit e4c572f, drawn by `make plots`.
+
+![the drawn high-side leg](plots/layout_basil_highside.png)
+
+The drawn high-side leg (shifter, latch, clamp and pull-up pair), 9642 um², as `make layout` draws it, pictured by `make plots`.
+
+## Crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges (slow and cold at high supplies, fast and hot at low supplies, and poly resistors and MIM capacitors at the opposite extreme to the transistors), by `make crossings`. Every figure of tx, the leg, the clamp and the window is met there, and the slowest edge is 15.55 ns with slow transistors and low passives at 70 C. doc/crossings.md has the table. The power-up, start-up, wake, brownout, runt and soa benches were not run at the crossings.
+
+## Exceptions
+
+These rows are not met and stand in `signoff/pending` with their best figures.
 
 A VMID collapse after release is not held through. FLOOR follows VMID down through the closed switch, so the high side sees up to VHI across its oxides for about 3.6 us until VMID returns, and the mid switch conducts up to 3.5 mA at slow_hot while VMID comes back. In a VHI sag to half, the mid switch stays on with S at VMID, where its hold from VMID has no gate drive (231 uA at tt). Three attempts at a re-hold on a falling VMID are recorded in the design notes, and none is kept.
 
-The one-shots' long-channel tap inverters are kicked above VMID by their own gate-drain capacitance as their input rises, which gives 5.68 V gate to source and 5.65 V gate to drain at fast against 5.5 V. The one-shots also take more than their share of the energy budget (about 33 pJ a period at tt, with their VMID metered apart in a burst that the project does not keep), although the energy row is met. The sequencer and its flow are not built.
+The one-shots' long-channel tap inverters are kicked above VMID by their own gate-drain capacitance as their input rises, which gives 5.68 V gate to source and 5.65 V gate to drain at fast against 5.5 V. Three attempts are recorded in the design notes, and none is kept.
+
+The one-shots and translators take more than their 15 pJ share of the energy budget, although the energy row is met.
