@@ -127,6 +127,16 @@ module basil_sequencer_tb #(
         repeat (ticks) @(negedge clk);
     endtask
 
+    // Settings and a start strobe, applied together between clock edges.
+    task automatic apply(bit bipolar, int quarter, int count, int wait_length, int receive_length);
+        mode          = bipolar;
+        quarter_ticks = 8'(quarter);
+        pulse_count   = 8'(count);
+        wait_ticks    = 16'(wait_length);
+        receive_ticks = 16'(receive_length);
+        start         = 1'b1;
+    endtask
+
     // One burst from a start strobe. The settings are changed once the start is taken, and an
     // extra start can be given while busy, to show that neither reaches the running burst.
     // A case that follows at once gives its start on the last tick that the case before it observed.
@@ -153,12 +163,7 @@ module basil_sequencer_tb #(
 
         if (!at_once)
             @(negedge clk);
-        mode          = bipolar;
-        quarter_ticks = 8'(quarter);
-        pulse_count   = 8'(count);
-        wait_ticks    = 16'(wait_length);
-        receive_ticks = 16'(receive_length);
-        start         = 1'b1;
+        apply(bipolar, quarter, count, wait_length, receive_length);
         core_before   = core_edges;
         hold_before   = hold_edges;
 
@@ -275,12 +280,7 @@ module basil_sequencer_tb #(
 
         failures_before = failures;
         @(negedge clk);
-        mode          = bipolar;
-        quarter_ticks = 8'(quarter);
-        pulse_count   = 8'(count);
-        wait_ticks    = 16'(wait_length);
-        receive_ticks = 16'(receive_length);
-        start         = 1'b1;
+        apply(bipolar, quarter, count, wait_length, receive_length);
         @(negedge clk);
         start = 1'b0;
         settle(reset_tick);

@@ -48,13 +48,17 @@ Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`)
 | brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
 | brownout time with VHI - FLOOR above 5.5 V | 0 us | 3.80 us | brownout, fast | extracted leg | pending |
 | model rise time against transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | extracted leg | met |
-| sequencer bench, reset test, flow violations and slacks | as the limits file | not built | | | pending |
+| sequencer bench failures, both modes, shortest and longest settings | 0 | 0 | sequencer | logic | met |
+| outputs unknown after reset | 0 | 0 | reset | logic | met |
+| routing and DRC violations after the flow | 0 | 0 | flow | flow | met |
+| setup slack, 5 % derate | 0 ns at least | 0.00 ns at slow (a latch borrowing), 1.93 ns at fast | flow | flow | met |
+| hold slack, 5 % derate | 0 ns at least | 0.15 ns at fast, 0.47 ns at slow | flow | flow | met |
 
-The model row comes from `signoff sim signoff/basil.toml model` run once at each corner, not from the CI run (doc/model.md). The stress rows miss on a node of the one-shots, and the brownout rows miss after a VMID collapse and in a VHI sag, which the clamp does not yet hold through (DR-18 of the design review). Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The crossings of the ranges, run outside CI, are in doc/crossings.md, and every figure there is met.
+The sequencer's receive current, which no row judges, is 88.2 uA at the fast corner from the flow's power report (doc/flow.md), beside the quiescent row that covers the transistor blocks. The model row comes from `signoff sim signoff/basil.toml model` run once at each corner, not from the CI run (doc/model.md). The stress rows miss on a node of the one-shots, and the brownout rows miss after a VMID collapse and in a VHI sag, which the clamp does not yet hold through (DR-18 of the design review). Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The crossings of the ranges, run outside CI, are in doc/crossings.md, and every figure there is met.
 
 ## Use
 
-The project needs `signoff` (the project's sign-off command, installed on the design machine), ngspice, Icarus Verilog, Magic and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff` (the project's sign-off command, installed on the design machine), ngspice, Icarus Verilog, Verilator, Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 ```
 make setup && make tx        # Python packages, then the 5 MHz burst at typical
@@ -62,7 +66,7 @@ make test                    # tests of the figure scripts
 make layout                  # draws the high-side leg into build/layout
 ```
 
-`make rx`, `make powerup`, `make startup`, `make wake`, `make clamp`, `make window`, `make soa`, `make brownout`, `make runt` and `make model` run the other benches at typical (`CORNER=slow_hot` picks another corner). The benches simulate the drawn leg once `make layout` has run. `make signoff` runs every check of the whole pulser, `make crossings` runs each block's shortest bench at the crossings, `make plots` redraws the datasheet's curves, and `make model-params` writes the model's typical parameters (model/basil_tt.params) from the model bench. `signoff run signoff/basil_highside.toml` checks the drawn leg alone (DRC, LVS, extraction and its edge row). CI runs `.ci/run`. No layout file is committed.
+`make rx`, `make powerup`, `make startup`, `make wake`, `make clamp`, `make window`, `make soa`, `make brownout`, `make runt`, `make model`, `make sequencer`, `make reset` and `make flow` run the other benches at typical (`CORNER=slow_hot` picks another corner). The benches simulate the drawn leg once `make layout` has run. `make signoff` runs every check of the whole pulser, `make crossings` runs each block's shortest bench at the crossings, `make plots` redraws the datasheet's curves, and `make model-params` writes the model's typical parameters (model/basil_tt.params) from the model bench. `signoff run signoff/basil_highside.toml` checks the drawn leg alone (DRC, LVS, extraction and its edge row). CI runs `.ci/run`. No layout file is committed.
 
 ## Layout of the repository
 
@@ -76,4 +80,6 @@ make layout                  # draws the high-side leg into build/layout
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configurations that add the crossing corners, run outside CI |
 | model | the real-number SystemVerilog model, its Icarus bench, the script of the model bench and the typical parameters |
-| doc | datasheet, design review, crossings, the model, design notes and plots |
+| rtl | the transmit sequencer, its Verilator bench and its Icarus reset test |
+| flow | the sequencer's OpenROAD flow settings, constraints, receive-window bench and the script of the flow bench |
+| doc | datasheet, design review, crossings, the model, the sequencer, the flow, design notes and plots |

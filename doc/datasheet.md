@@ -36,7 +36,7 @@ The legs are sized for 5 mA with 4.5 V of drive at ss, 70 C, which is their slow
 
 ### Receive
 
-With mid held, every latch keeps its state with no static current. The quiescent row covers the pulser's transistor blocks on all three rails. The sequencer counts the receive time with its clock running, so its current is logic current and is given beside that row from the flow's power report.
+With mid held, every latch keeps its state with no static current. The quiescent row covers the pulser's transistor blocks on all three rails. The sequencer counts the receive time with its clock running, so its current is logic current and is given beside that row from the flow's power report: 88.2 uA at the fast corner, almost all of it the 16-bit hold counter and its clock.
 
 ### Power-up and release
 
@@ -87,6 +87,7 @@ Figures are tagged by the netlist that produced them: "extracted leg" is the who
 | function at typical and at every corner | 1 | 1 | tx | extracted leg | met |
 | quiescent, receive, all rails | 0.5 uA at most | 0.206 uA | rx, fast | extracted leg | met |
 | quiescent at typical (stretch) | 0.05 uA at most | 0.019 uA | rx, tt | extracted leg | met |
+| beside the quiescent rows: sequencer receive current, not judged | none | 88.2 uA at 1.95 V | flow, fast | flow | printed |
 | shoot-through, six orders, 1 us and 1 ms ramps | 100 uA at most | 8.6 uA | powerup, fast | extracted leg | met |
 | legs off before the rails are valid | 10 uA at most | 2.8 uA | powerup, fast | extracted leg | met |
 | output settled to VMID after the rails are valid | 2 us at most | 0.46 us | powerup, slow | extracted leg | met |
@@ -112,10 +113,13 @@ Figures are tagged by the netlist that produced them: "extracted leg" is the who
 | model rise time against the transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | model against extracted leg | met |
 | sequencer testbench around the model | 0 failures | 0 of 3873 checks | sequencer, once | logic and model | met |
 | unknown outputs after reset | 0 | 0 | reset, once | logic | met |
+| routing and DRC violations after the OpenROAD flow | 0 | 0 | flow, once | flow | met |
+| setup slack, 5 % derate | 0 ns at least | 0.00 ns at slow (a latch borrowing), 1.93 ns at fast | flow, once | flow | met |
+| hold slack, 5 % derate | 0 ns at least | 0.15 ns at fast, 0.47 ns at slow | flow, once | flow | met |
 
 The model and logic rows come from `signoff sim signoff/basil.toml BENCH` run once at each corner on merge 827f1bb, not from the CI run above.
 
-Figures printed beside the rows, worst over the four corners (tt in brackets), extracted leg: lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The model's energy per period is within 2.6 % of the transistors' at every corner (92.6 pJ against 92.5 pJ at tt), and the command chain (translators, one-shots and the sequencer buffers) takes 9.67 pJ a command pulse at tt in the model bench's chain run. The drawn leg covers 9642 um².
+Figures printed beside the rows, worst over the four corners (tt in brackets), extracted leg: lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The model's energy per period is within 2.6 % of the transistors' at every corner (92.6 pJ against 92.5 pJ at tt), and the command chain (translators, one-shots and the sequencer buffers) takes 9.67 pJ a command pulse at tt in the model bench's chain run. The drawn leg covers 9642 um². The setup slack at slow is the hold gate's latch borrowing 1.84 ns of the 4.73 ns that it may borrow, and the gated-clock check that the borrowed time lands on has 2.61 ns of slack (doc/flow.md).
 
 ## Curves
 
