@@ -2,9 +2,9 @@
 .include driver.sp
 .include ../cells/basil.sp
 
-* order 0 ramps every rail together for the burst of the tx bench, orders 1 to 6 are the rail orders
+* case 0 ramps every rail together for the burst of the tx bench, cases 1 to 6 are the rail orders
 .include rails.sp
-.param burst={order==0 ? 1 : 0}
+.param burst=1
 
 * the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
 .option trtol=1
@@ -43,8 +43,13 @@ shell sh -c "grep -E '^ *[0-9]+ : m[.]' soa_listing.txt > soa_devices.txt; rm -f
 
 * every node voltage of each case, no device internals
 foreach run_case 0 1 2 3 4 5 6
-  alterparam order=$run_case
-  reset
+  if $run_case eq 1
+    alterparam burst=0
+    reset
+  end
+  alter @vvdd[pwl] = (lead_time + vdd_slots[$run_case] * slot_time) * on_shape + ramp_length * ramp_shape + level_vdd * level_shape
+  alter @vvmid[pwl] = (lead_time + vmid_slots[$run_case] * slot_time) * on_shape + ramp_length * ramp_shape + level_vmid * level_shape
+  alter @vvhi[pwl] = (lead_time + vhi_slots[$run_case] * slot_time) * on_shape + ramp_length * ramp_shape + level_vhi * level_shape
   save nointernals
   if $run_case eq 0
     tran 0.1n 5.1u 0 1n

@@ -8,9 +8,11 @@ set wr_vecnames
 option numdgt=7
 alterparam ramp=1e-6
 alterparam hold=2e-6
+reset
 foreach rail_order 1 2 3 4 5 6
-  alterparam order=$rail_order
-  reset
+  alter @vvdd[pwl] = (lead_time + vdd_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vdd * level_shape
+  alter @vvmid[pwl] = (lead_time + vmid_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vmid * level_shape
+  alter @vvhi[pwl] = (lead_time + vhi_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vhi * level_shape
   let stop_time = lead_time + 3 * slot_time + 1e-6
   tran 1n $&stop_time 0 20n
   wrdata startup_{$rail_order}.txt all

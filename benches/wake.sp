@@ -53,9 +53,11 @@ set num_threads=1
 set all_good = 1
 set worst_leg = 0
 alterparam ramp=1e-3
+reset
 foreach rail_order 1 2 3 4 5 6
-  alterparam order=$rail_order
-  reset
+  alter @vvdd[pwl] = (lead_time + vdd_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vdd * level_shape
+  alter @vvmid[pwl] = (lead_time + vmid_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vmid * level_shape
+  alter @vvhi[pwl] = (lead_time + vhi_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vhi * level_shape
   let stop_time = lead_time + 3 * slot_time + 1e-6
   * with the tight tolerances a 1 us step gives the same states and leg currents as 0.2 and 0.1 us
   tran 10n $&stop_time 0 1u
