@@ -1,3 +1,7 @@
+* KLU factors the whole pulser's matrix in about half the time of Sparse 1.3, which cuts a transient by
+* about a sixth; no bench of the project runs a noise analysis, which KLU breaks
+.options klu
+
 * sequencer output buffer, as a 1.8 V standard-cell buf_2
 .subckt seq_buffer in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

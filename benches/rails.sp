@@ -4,7 +4,8 @@
 .param ramps_done={lead+2*slot+ramp}
 
 * sources that sink as well as source; as parsed, the three ramp together from lead, and a bench
-* sets an order by rewriting their pwl with alter (below), which needs no new parse of the netlist
+* sets an order by rewriting their pwl with alter (below), which needs no new parse of the netlist;
+* a bench with other ramps or holds sets ramp_length, hold_time and slot_time before it steps
 vvdd vdd_src 0 pwl(0 0 {lead} 0 {lead+ramp} {vdd})
 vvmid vmid_src 0 pwl(0 0 {lead} 0 {lead+ramp} {vmid})
 vvhi vhi_src 0 pwl(0 0 {lead} 0 {lead+ramp} {vhi})
@@ -13,6 +14,7 @@ rvmid vmid_src vmid 1
 rvhi vhi_src vhi 1
 
 .csparam lead_time={lead}
+.csparam hold_time={hold}
 .csparam slot_time={slot}
 .csparam ramps_done={ramps_done}
 .csparam ramp_length={ramp}

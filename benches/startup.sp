@@ -6,9 +6,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-alterparam ramp=1e-6
-alterparam hold=2e-6
-reset
+let hold_time = 2e-6
+let slot_time = ramp_length + hold_time
 foreach rail_order 1 2 3 4 5 6
   alter @vvdd[pwl] = (lead_time + vdd_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vdd * level_shape
   alter @vvmid[pwl] = (lead_time + vmid_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vmid * level_shape
