@@ -14,7 +14,7 @@ The high-side leg (its shifter, the clamp and the pull-up pair) is drawn in Magi
 
 ## Results
 
-Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`) runs it, with the high-side leg extracted and every other block from its schematic ("extracted leg"), or with a block alone from its schematic ("schematic"). CI's whole run took 1486 s on 8 cores. The leg's own configuration, `signoff/basil_highside.toml`, ends SIGNOFF PASS. The whole pulser ends SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its best figure and its reason.
+Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`) runs it, with the high-side leg extracted and every other block from its schematic ("extracted leg"), or with a block alone from its schematic ("schematic"); "model" is the real-number model, "logic" the sequencer's RTL and "flow" its routed netlist. CI's whole run on commit b74098c took 1658 s on 8 cores. The leg's own configuration, `signoff/basil_highside.toml`, ends SIGNOFF PASS. The whole pulser ends SIGNOFF OPEN, and every row that is not met stands in `signoff/pending` with its best figure and its reason.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
@@ -43,18 +43,18 @@ Every figure below comes from `signoff run signoff/basil.toml` as CI (`.ci/run`)
 | drain-source stress, g5v0d10v5 | 10.5 V at most | 6.91 V | soa, fast | extracted leg | met |
 | brownout shoot-through | 100 uA at most | 20.1 uA | brownout, slow | extracted leg | met |
 | brownout, last level held through a VDD loss | 1 | 1 | brownout | extracted leg | met |
-| brownout legs off | 10 uA at most | 3543 uA (289 uA at tt) | brownout, slow_hot | extracted leg | pending |
+| brownout legs off | 10 uA at most | 3540 uA (289 uA at tt) | brownout, slow_hot | extracted leg | pending |
 | brownout settle | 2 us at most | 3.05 us | brownout, fast | extracted leg | pending |
 | brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
 | brownout time with VHI - FLOOR above 5.5 V | 0 us | 3.80 us | brownout, fast | extracted leg | pending |
-| model rise time against transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | extracted leg | met |
+| model rise time against transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | model against extracted leg | met |
 | sequencer bench failures, both modes, shortest and longest settings | 0 | 0 | sequencer | logic | met |
 | outputs unknown after reset | 0 | 0 | reset | logic | met |
 | routing and DRC violations after the flow | 0 | 0 | flow | flow | met |
 | setup slack, 5 % derate | 0 ns at least | 0.00 ns at slow (a latch borrowing), 1.93 ns at fast | flow | flow | met |
 | hold slack, 5 % derate | 0 ns at least | 0.15 ns at fast, 0.47 ns at slow | flow | flow | met |
 
-The sequencer's receive current, which no row judges, is 88.2 uA at the fast corner from the flow's power report (doc/flow.md), beside the quiescent row that covers the transistor blocks. The model row comes from `signoff sim signoff/basil.toml model` run once at each corner, not from the CI run (doc/model.md). The stress rows miss on a node of the one-shots, and the brownout rows miss after a VMID collapse and in a VHI sag, which the clamp does not yet hold through (DR-18 of the design review). Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The crossings of the ranges, run outside CI, are in doc/crossings.md, and every figure there is met.
+The sequencer's receive current, which no row judges, is 88.2 uA at the fast corner from the flow's power report (doc/flow.md), beside the quiescent row that covers the transistor blocks. Signoff's fault check catches all three planted faults: the clamp's high-side hold latch with its wake-up capacitors swapped by clamp_holds, the mid switch at ten times its length by edge (35.4 ns at slow_hot) and the sequencer's missed return to mid by sequencer_bench (27 failures). The model bench is described in doc/model.md, the sequencer in doc/sequencer.md and the flow in doc/flow.md. The stress rows miss on a node of the one-shots, and the brownout rows miss after a VMID collapse and in a VHI sag, which the clamp does not yet hold through (DR-18 of the design review). Figures the tx bench prints beside the rows, worst over the four corners (tt in brackets): lowest BST - S at a mid turn-on 4.00 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The crossings of the ranges, run outside CI, are in doc/crossings.md, and every figure there is met.
 
 ## Use
 

@@ -76,7 +76,7 @@ A zero quarter_ticks or pulse_count skips the burst, and a zero wait_ticks or re
 
 ## Results
 
-Figures are tagged by the netlist that produced them: "extracted leg" is the whole pulser with the high-side leg extracted from its drawing and every other block from its schematic, "extracted" is the drawn leg alone, "schematic" is a block alone from its schematic, "model" is the real-number model with parameters from that corner's block runs, and "logic" and "flow" are the sequencer's RTL and its routed netlist. Every circuit figure comes from `signoff run` as CI (`.ci/run`) ran it on commit e4c572f in 1486 s on 8 cores, unless the table names another run. The leg's own configuration ends SIGNOFF PASS, and the whole pulser ends SIGNOFF OPEN with every miss listed in `signoff/pending`.
+Figures are tagged by the netlist that produced them: "extracted leg" is the whole pulser with the high-side leg extracted from its drawing and every other block from its schematic, "extracted" is the drawn leg alone, "schematic" is a block alone from its schematic, "model" is the real-number model with parameters from that corner's block runs, and "logic" and "flow" are the sequencer's RTL and its routed netlist. Every circuit figure comes from `signoff run` as CI (`.ci/run`) ran it on commit b74098c in 1658 s on 8 cores. The leg's own configuration ends SIGNOFF PASS, and the whole pulser ends SIGNOFF OPEN with every miss listed in `signoff/pending`.
 
 | row | limit | worst figure | bench and corner | netlist | status |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ Figures are tagged by the netlist that produced them: "extracted leg" is the who
 | drain-source stress, g5v0d10v5 | 10.5 V at most | 6.91 V | soa, fast | extracted leg | met |
 | brownout shoot-through | 100 uA at most | 20.1 uA | brownout, slow | extracted leg | met |
 | brownout, last level held through a VDD loss | 1 | 1 | brownout | extracted leg | met |
-| brownout legs off | 10 uA at most | 3543 uA (289 uA at tt) | brownout, slow_hot | extracted leg | pending |
+| brownout legs off | 10 uA at most | 3540 uA (289 uA at tt) | brownout, slow_hot | extracted leg | pending |
 | brownout settle | 2 us at most | 3.05 us | brownout, fast | extracted leg | pending |
 | brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
 | brownout time with VHI - FLOOR above 5.5 V | 0 us | 3.80 us | brownout, fast | extracted leg | pending |
@@ -117,19 +117,17 @@ Figures are tagged by the netlist that produced them: "extracted leg" is the who
 | setup slack, 5 % derate | 0 ns at least | 0.00 ns at slow (a latch borrowing), 1.93 ns at fast | flow, once | flow | met |
 | hold slack, 5 % derate | 0 ns at least | 0.15 ns at fast, 0.47 ns at slow | flow, once | flow | met |
 
-The model and logic rows come from `signoff sim signoff/basil.toml BENCH` run once at each corner on merge 827f1bb, not from the CI run above.
-
-Figures printed beside the rows, worst over the four corners (tt in brackets), extracted leg: lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The model's energy per period is within 2.6 % of the transistors' at every corner (92.6 pJ against 92.5 pJ at tt), and the command chain (translators, one-shots and the sequencer buffers) takes 9.67 pJ a command pulse at tt in the model bench's chain run. The drawn leg covers 9642 um². The setup slack at slow is the hold gate's latch borrowing 1.84 ns of the 4.73 ns that it may borrow, and the gated-clock check that the borrowed time lands on has 2.61 ns of slack (doc/flow.md).
+Figures printed beside the rows, worst over the four corners (tt in brackets), extracted leg: lowest BST - S at a mid turn-on 4.00 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The model's energy per period is within 2.6 % of the transistors' at every corner (91.8 pJ against 92.5 pJ at tt), and the command chain (translators, one-shots and the sequencer buffers) takes 9.67 pJ a command pulse at tt in the model bench's chain run. The drawn leg covers 9642 um². The setup slack at slow is the hold gate's latch borrowing 1.84 ns of the 4.73 ns that it may borrow, and the gated-clock check that the borrowed time lands on has 2.61 ns of slack (doc/flow.md).
 
 ## Curves
 
 ![one period of the burst at tt](plots/tx_tt.png)
 
-One steady 5 MHz period at tt, extracted leg: OUT with the bootstrap node BST and the mid switch's source S above, and the three leg currents below. From the tx run of CI on commit e4c572f, drawn by `make plots`.
+One steady 5 MHz period at tt, extracted leg: OUT with the bootstrap node BST and the mid switch's source S above, and the three leg currents below. From the tx run of CI on commit b74098c, drawn by `make plots`.
 
 ![power-up in each rail order at tt](plots/powerup_tt.png)
 
-Power-up in each of the six rail orders with 1 us ramps at tt, extracted leg. OUT stays at ground until the last rail is valid and then settles to VMID. From the powerup run of CI on commit e4c572f, drawn by `make plots`.
+Power-up in each of the six rail orders with 1 us ramps at tt, extracted leg. OUT stays at ground until the last rail is valid and then settles to VMID. From the powerup run of CI on commit b74098c, drawn by `make plots`.
 
 ![the drawn high-side leg](plots/layout_basil_highside.png)
 

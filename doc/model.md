@@ -67,20 +67,20 @@ Each edge's exponential is fitted so that the model, measured in the same way, c
 
 ## Results
 
-Each corner was run once with `signoff sim signoff/basil.toml model --corner CORNER`. CPU time is that of the whole bench at the corner.
+From CI's run of `signoff run signoff/basil.toml` on commit b74098c (model, and transistors with the high-side leg extracted). The wall time is that of the bench at the corner, beside seven other runs.
 
-| corner | rise_error_pct | model_rise_ns | transistor_rise_ns | model_energy_pj | transistor_energy_pj | CPU |
+| corner | rise_error_pct | model_rise_ns | transistor_rise_ns | model_energy_pj | transistor_energy_pj | wall time |
 |---|---|---|---|---|---|---|
-| tt | 0.32 | 12.94 | 12.94 | 92.6 | 92.5 | 52 s |
-| slow | 0.12 | 13.30 | 13.30 | 85.1 | 84.8 | 53 s |
-| slow_hot | 0.56 | 15.52 | 15.53 | 84.2 | 86.5 | 53 s |
-| fast | 0.23 | 13.03 | 13.03 | 103.1 | 102.6 | 51 s |
+| tt | 0.32 | 12.94 | 12.94 | 91.8 | 92.5 | 51 s |
+| slow | 0.12 | 13.30 | 13.30 | 85.1 | 84.8 | 49 s |
+| slow_hot | 0.56 | 15.52 | 15.53 | 84.2 | 86.5 | 49 s |
+| fast | 0.23 | 13.03 | 13.03 | 103.1 | 102.6 | 49 s |
 
 The slowest rising edge is mid to up at every corner, and the model's down-to-mid edge is within 0.6 % of the transistors'. The model's energy per period is within 2.6 % of the transistors' at every corner.
 
 ## Planted fault
 
-`tests/faults/midswitch_long_channel.patch` gives the mid switch's VMID-side device xma l=5 in place of l=0.5. Its `[[fault]]` entry expects the edge row to fail. It was checked on a copy of the tree with the patch applied, with `signoff sim` of the tx bench at slow_hot and of the model bench at tt and slow_hot.
+`tests/faults/midswitch_long_channel.patch` gives the mid switch's VMID-side device xma l=5 in place of l=0.5. Its `[[fault]]` entry expects the edge row to fail. Signoff's fault check in CI's run on commit b74098c applied it and found the edge row missed at every corner: 26.49 ns at tt, 25.46 ns at slow, 35.38 ns at slow_hot and 30.30 ns at fast. The model figures below come from `signoff sim` of the model bench at tt and slow_hot on a copy of the tree with the patch applied, before the whole-pulser benches moved to KLU.
 
 | corner | figure | without the fault | with the fault |
 |---|---|---|---|
@@ -93,4 +93,4 @@ The slowest rising edge is mid to up at every corner, and the model's down-to-mi
 | tt | model model_rise_ns | 12.94 | 23.51 |
 | tt | model rise_error_pct | 0.32 | 5.46 |
 
-The figure without the fault for tx is that of the CI run in the README's results. The model follows the slower mid switch, because its parameters come from the same faulty block, so its own row stays met and the fault is caught by the edge row. With the fault the down-to-mid edge has not settled when the next command comes, and an exponential fits it less well, which is why the agreement falls to 9.6 %.
+The figures without the fault are those of CI's run above. The model follows the slower mid switch, because its parameters come from the same faulty block, so its own row stays met and the fault is caught by the edge row. With the fault the down-to-mid edge has not settled when the next command comes, and an exponential fits it less well, which is why the agreement falls to 9.6 %.

@@ -54,4 +54,4 @@ Both benches were run with `signoff sim signoff/basil.toml BENCH --corner tt`.
 | sequencer | failures | 0 at most | 0 | 3873 checks, 30 s with the build; largest model error 0.149 V at a burst level and 0.035 V in wait or receive |
 | reset | unknown_outputs | 0 at most | 0 | 165 samples, 48 ticks of burst after release |
 
-The planted fault `tests/faults/sequencer_no_return_to_mid.patch` removes the return to mid at the end of a burst, so a bipolar burst leaves down asserted through wait and receive. Applied to a copy of the project, it gives failures = 27 on the sequencer bench.
+The planted fault `tests/faults/sequencer_no_return_to_mid.patch` removes the return to mid at the end of a burst, so a bipolar burst leaves down asserted through wait and receive. Applied to a copy of the project, it gives failures = 27 on the sequencer bench, and signoff's fault check in CI's run on commit b74098c found the same 27 and the row sequencer_bench missed.

@@ -6,4 +6,4 @@ Cause: the runs add up to about 13,700 s on one core, over half of it in the two
 
 First fix (commit f7f4ec6): the rail sources are rewritten with `alter` for each order, from one table of slots in the rail file, with no new parse; the rows are listed with the longest runs first and the wake runs last; and the two configurations run side by side. The same figures came back within 2 % (leg currents of the start-up and wake benches, power-up and stress at tt). CI then took 1972 s: the runs took 14,300 s on one core in that run, longer than before in every bench, the unchanged ones too.
 
-Second fix: the whole-pulser benches factor their matrix with KLU, which took 17 % off a start-up order, and the start-up, wake and power-up benches set their ramp and hold in control vectors, so no run parses its netlist twice. The wake bench's largest step went from 1 us to 2 us: over all 50 samples at fast, six orders each, the states were the same as with 1 us and the leg currents within 2.1 %, and the runs took 24 s in place of 33 s.
+Second fix: the whole-pulser benches factor their matrix with KLU, which took 17 % off a start-up order, and the start-up, wake and power-up benches set their ramp and hold in control vectors, so no run parses its netlist twice. The wake bench's largest step went from 1 us to 2 us: over all 50 samples at fast, six orders each, the states were the same as with 1 us and the leg currents within 2.1 %, and the runs took 24 s in place of 33 s. With these, CI took 1658 s (commit b74098c): the spec check 1536 s, its faults 112 s, and the runs 12,190 s on one core (start-up 4660 s, wake 2510 s).
