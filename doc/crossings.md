@@ -11,7 +11,7 @@ The crossings are the corners where the specification's ranges meet in the least
 
 ## Results
 
-The figures below come from one `make crossings` run on merge 026ac2f, whose circuits, benches and layout this page's commit leaves unchanged, with the high-side leg extracted from the drawing and every other block simulated from its schematic. The clamp and window benches place the clamp alone, from its schematic. Every row that the benches judge is met at every crossing, and no case failed.
+The figures below come from one `make crossings` run on merge 026ac2f, with the high-side leg extracted from the drawing and every other block simulated from its schematic. The clamp and window benches place the clamp alone, from its schematic. Every row that the benches judge is met at every crossing, and no case failed. The circuits and the layout are unchanged since that run. The tx bench has since moved to the KLU solver (design note on CI running past thirty minutes), and the crossings were not run again after that.
 
 | bench | figure | limit | slow_cold_high_supply | fast_hot_low_supply | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|
