@@ -1,7 +1,6 @@
 * rails ramped one after another in one of six orders, each held before the next
 .param ramp=1e-6 hold=3e-6 lead=0.1e-6
 .param slot={ramp+hold}
-.param ramps_done={lead+2*slot+ramp}
 
 * sources that sink as well as source; as parsed, the three ramp together from lead, and a bench
 * sets an order by rewriting their pwl with alter (below), which needs no new parse of the netlist;
@@ -16,7 +15,6 @@ rvhi vhi_src vhi 1
 .csparam lead_time={lead}
 .csparam hold_time={hold}
 .csparam slot_time={slot}
-.csparam ramps_done={ramps_done}
 .csparam ramp_length={ramp}
 .csparam level_vdd={vdd}
 .csparam level_vmid={vmid}
