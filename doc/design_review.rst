@@ -56,11 +56,11 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - Counting the receive time at 100 MHz draws 15 to 20 uA from VDD, far above the quiescent row.
      - moderate
      - The quiescent row covers the pulser's transistor blocks; the sequencer stops its clock tree outside the receive counter and its receive current is printed beside the row.
-     - flow power figure, not built yet (listed as pending)
+     - flow, receive_current_ua: 88.2 uA at the fast corner in CI's run on commit b74098c (flow), above the 15 to 20 uA estimated here; printed beside the quiescent row and judged by no row
    * - DR-10
      - Eighteen runs of several milliseconds at a 10 ns step take CI past 30 minutes.
      - moderate
-     - A maximum step of 0.2 us through the 1 ms ramps of the whole pulser, and 1 us for the clamp and latches alone, each with trtol = 1 and reltol = 1e-4, under which the states and leg currents agree with runs at 0.1 us; only the nodes that the figures need are saved.
+     - A maximum step of 0.2 us through the 1 ms ramps of the whole pulser, and 2 us for the clamp and latches alone, each with trtol = 1 and reltol = 1e-4; at 1 us the states and leg currents agreed with runs at 0.1 us, and at 2 us the states agreed with 1 us in all 50 samples at fast, with leg currents within 2.1 %. Only the nodes that the figures need are saved, and each rail order is set without a new parse of the netlist (design note on CI running past thirty minutes).
      - the duration that each CI run prints
    * - DR-11
      - The pull-down's on path has no shifter, so at the fast corner it trails the mid switch's turn-off by only 0.2 to 0.6 ns.
