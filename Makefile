@@ -1,6 +1,6 @@
 CONFIG := signoff/basil.toml
 CORNER := tt
-BENCHES := tx rx powerup startup wake clamp window soa brownout runt model sequencer reset flow
+BENCHES := tx bipolar rx powerup startup wake clamp window soa brownout runt model sequencer reset flow
 
 .PHONY: setup test signoff plots layout crossings model-params $(BENCHES)
 

@@ -1,10 +1,12 @@
-* basil soa: device stress over the transmit burst and the six rail orders
+* basil soa: device stress over the transmit and bipolar bursts and the six rail orders
 .include driver.sp
 .include ../cells/basil.sp
 
-* case 0 ramps every rail together for the burst of the tx bench, cases 1 to 6 are the rail orders
+* case 0 ramps every rail together for the burst of the tx bench, case 7 for that of the bipolar bench,
+* cases 1 to 6 are the rail orders
 .include rails.sp
 .param burst=1
+.param bipolar_start=2u
 
 * the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
 .option trtol=1
@@ -25,6 +27,11 @@ xbufup up_in up vdd 0 seq_buffer
 xbufmid mid_in mid vdd 0 seq_buffer
 xbufdown down_in down vdd 0 seq_buffer
 
+* the bipolar burst, as the bipolar bench issues it; its power-up is that of case 0, so only the burst is kept
+.csparam bipolar_start={bipolar_start}
+.csparam bipolar_window={bipolar_start-20n}
+.csparam bipolar_stop={bipolar_start+1.1u}
+
 * pulser and transducer
 xdut up mid down out vdd vmid vhi vhi_pullup 0 basil
 * the pull-up pair's own vhi pin, tied to vhi on the board; its current is the pull-up's
@@ -41,22 +48,42 @@ set filetype=binary
 listing expand > soa_listing.txt
 shell sh -c "grep -E '^ *[0-9]+ : m[.]' soa_listing.txt > soa_devices.txt; rm -f soa_listing.txt"
 
+* bipolar sequencer sources: mid until the burst, four periods of up and down at 100 ns each, then mid
+compose bipolar_mid_times values 0 0 100n 0 1.1u 0 0 0 1n 0 800n 0 801n 0
+compose bipolar_mid_shift values 0 0 0 0 0 0 1 0 1 0 1 0 1 0
+compose bipolar_mid_high values 0 0 0 0 0 1 0 1 0 0 0 0 0 1
+compose bipolar_pulse_times values 0 0 0 1n 1n 99n 200n 4
+compose bipolar_pulse_high values 0 1 0 0 0 0 0 0
+compose bipolar_pulse_delay values 0 0 1 0 0 0 0 0
+
 * every node voltage of each case, no device internals
-foreach run_case 0 1 2 3 4 5 6
+foreach run_case 0 7 1 2 3 4 5 6
   if $run_case eq 1
     alterparam burst=0
     reset
   end
-  alter @vvdd[pwl] = (lead_time + vdd_slots[$run_case] * slot_time) * on_shape + ramp_length * ramp_shape + level_vdd * level_shape
-  alter @vvmid[pwl] = (lead_time + vmid_slots[$run_case] * slot_time) * on_shape + ramp_length * ramp_shape + level_vmid * level_shape
-  alter @vvhi[pwl] = (lead_time + vhi_slots[$run_case] * slot_time) * on_shape + ramp_length * ramp_shape + level_vhi * level_shape
+  * the bipolar case keeps the rails of case 0 and rewrites the sequencer sources
+  if $run_case eq 7
+    alter @vseqmid[pwl] = bipolar_mid_times + bipolar_start * bipolar_mid_shift + level_vdd * bipolar_mid_high
+    alter @vsequp[pulse] = bipolar_pulse_times + level_vdd * bipolar_pulse_high + bipolar_start * bipolar_pulse_delay
+    alter @vseqdown[pulse] = bipolar_pulse_times + level_vdd * bipolar_pulse_high + (bipolar_start + 100n) * bipolar_pulse_delay
+  else
+    alter @vvdd[pwl] = (lead_time + vdd_slots[$run_case] * slot_time) * on_shape + ramp_length * ramp_shape + level_vdd * level_shape
+    alter @vvmid[pwl] = (lead_time + vmid_slots[$run_case] * slot_time) * on_shape + ramp_length * ramp_shape + level_vmid * level_shape
+    alter @vvhi[pwl] = (lead_time + vhi_slots[$run_case] * slot_time) * on_shape + ramp_length * ramp_shape + level_vhi * level_shape
+  end
   save nointernals
   if $run_case eq 0
     tran 0.1n 5.1u 0 1n
     write soa_tx.raw
   else
-    tran 1n 13.1u 0 5n
-    write soa_order{$run_case}.raw
+    if $run_case eq 7
+      tran 0.1n $&bipolar_stop $&bipolar_window 1n
+      write soa_bipolar.raw
+    else
+      tran 1n 13.1u 0 5n
+      write soa_order{$run_case}.raw
+    end
   end
   destroy $curplot
 end

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import powerup, recovery, runt, stress, supply, transmit
+from . import bipolar, powerup, recovery, runt, stress, supply, transmit
 from .waveform import WaveformError, load
 
 
@@ -15,6 +15,11 @@ def waveform_figures(arguments, folder):
         return transmit.figures(data)
     data = load(arguments.file or os.path.join(folder, "rx.txt"), supply.RECEIVE, arguments.stop)
     return supply.receive(data, arguments.start, arguments.stop), []
+
+
+def bipolar_figures(arguments, folder):
+    data = load(arguments.file or os.path.join(folder, "bipolar.txt"), bipolar.COLUMNS, arguments.stop)
+    return bipolar.figures(data)
 
 
 def stress_figures(arguments, folder):
@@ -117,6 +122,9 @@ def main():
         bench.add_argument("--file", help="waveform written by the deck (default: the run folder's)")
         bench.add_argument("--stop", type=float, required=True, help="last time the record must reach, s")
         bench.add_argument("--from", dest="start", type=float, help="rx: start of the averaging window, s")
+    burst = benches.add_parser("bipolar")
+    burst.add_argument("--file", help="waveform written by the deck (default: the run folder's)")
+    burst.add_argument("--stop", type=float, required=True, help="last time the record must reach, s")
     for name in ("powerup", "startup"):
         bench = benches.add_parser(name)
         bench.add_argument("--runs", type=int, required=True, help="records that the deck writes")
@@ -144,6 +152,8 @@ def main():
             values, errors = brownout_figures(arguments, folder)
         elif arguments.bench == "runt":
             values, errors = runt_figures(arguments, folder)
+        elif arguments.bench == "bipolar":
+            values, errors = bipolar_figures(arguments, folder)
         elif arguments.bench in ("powerup", "startup"):
             values, errors = order_figures(arguments, folder)
         else:

@@ -74,12 +74,12 @@ def levels_ok(data, parts, tolerance):
     return 1
 
 
-def edges(data, parts):
-    """10-90 % times of every edge between adjacent levels, as (from, to, seconds)."""
+def edges(data, parts, span=1):
+    """10-90 % times of every edge across span level steps (1 adjacent, 2 full swing), as (from, to, seconds)."""
     time, out = data["time"], data["out"]
     result = []
     for before, after in zip(parts, parts[1:]):
-        if abs(LEVELS.index(before.level) - LEVELS.index(after.level)) != 1:
+        if abs(LEVELS.index(before.level) - LEVELS.index(after.level)) != span:
             continue
         low, high = settled(data, before), settled(data, after)
         step = abs(target(data, after.level, after.end) - target(data, before.level, before.end))
@@ -95,7 +95,7 @@ def edges(data, parts):
             raise WaveformError(f"edge {before.level} to {after.level} at {after.start:.4g} s never completes")
         result.append((before.level, after.level, last - first))
     if not result:
-        raise WaveformError("no edge between adjacent levels")
+        raise WaveformError("no edge between adjacent levels" if span == 1 else "no full-swing edge")
     return result
 
 

@@ -32,6 +32,8 @@ The operating range is 0 to 70 C, and the load is a transducer model of 15 pF in
 
 A rising command first resets the latches of the other legs and sets its own leg after a current-starved delay, so break before make is analog and needs no clock. A pulse, once started, runs to full width, and every latch is rewritten at each command edge, so a lost or runt pulse never outlives the next command. The reference waveform is return to mid at 5 MHz (up, mid, down, mid, 50 ns each), in which every edge lies between adjacent levels and the mid switch turns on and off twice a period.
 
+In the sequencer's bipolar mode up and down alternate, 100 ns each at 5 MHz, and mid is commanded only before and after the burst. Every edge inside the burst then swings fully between ground and VHI through the same legs, and at the start of a rise, with OUT still near ground, the pull-up cascode carries most of VHI from drain to source. The specification's 20 ns applies to edges between adjacent levels, so the full-swing rise and fall times are printed beside the bipolar rows and judged by none.
+
 The legs are sized for 5 mA with 4.5 V of drive at ss, 70 C, which is their slowest case, so each edge is set mostly by the 15 pF load. The mid switch is two NMOS in series on a common source S, in a deep n-well on S, with a 4 pF MIM bootstrap that is refreshed from VMID whenever OUT is at ground and topped up from VHI after release. The pull-up pair has its own supply pin, so its switching current stays off the VHI run that feeds the shifter and the clamp.
 
 ### Receive
