@@ -14,11 +14,12 @@ foreach ramp_time 1e-6 1e-3
     alter @vvmid[pwl] = (lead_time + vmid_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vmid * level_shape
     alter @vvhi[pwl] = (lead_time + vhi_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vhi * level_shape
     let stop_time = lead_time + 3 * slot_time + 1e-6
-    * at a 1 us step the latches can jump state within one long step, so 0.2 us
-    * the release of a 1 ms run falls in a long step, and needs a tighter relative tolerance too
+    * the release of a 1 ms run falls in a long step, and needs the tight relative tolerance of the wake bench;
+    * with it a 2 us step gave the legs, rails and settling of a 0.2 us step to 0.3 % at the four
+    * corners, in a third of the time
     if $ramp_time gt 1e-5
       option reltol=1e-4
-      tran 10n $&stop_time 0 0.2u
+      tran 10n $&stop_time 0 2u
     else
       option reltol=1e-3
       tran 1n $&stop_time 0 20n

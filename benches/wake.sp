@@ -59,9 +59,10 @@ foreach rail_order 1 2 3 4 5 6
   alter @vvmid[pwl] = (lead_time + vmid_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vmid * level_shape
   alter @vvhi[pwl] = (lead_time + vhi_slots[$rail_order] * slot_time) * on_shape + ramp_length * ramp_shape + level_vhi * level_shape
   let stop_time = lead_time + 3 * slot_time + 1e-6
-  * with the tight tolerances a 1 us step gave the same states and leg currents as 0.2 and 0.1 us, and
-  * 2 us the same states as 1 us in all 50 samples at fast, six orders each, with leg currents within 2.1 %
-  tran 10n $&stop_time 0 2u
+  * with the tight tolerances a 1 us step gave the same states and leg currents as 0.2 and 0.1 us, 2 us the
+  * same states as 1 us in all 50 samples at fast, six orders each, and 5 us the same states as 2 us
+  * over four samples each at slow and fast, with leg currents within 2 %
+  tran 10n $&stop_time 0 5u
 
   * no leg may conduct at any time: no command ever arrives
   let legs = abs(i(vpullup))
