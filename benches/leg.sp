@@ -1,6 +1,6 @@
 * basil leg: rise of OUT from VMID to VHI, driven by the drawn high-side leg alone
 .param ramp=1e-6 lead=0.1e-6
-.param reset_at=3.0e-6 set_at=3.5e-6 width=3e-9 edge=0.3e-9
+.param reset_at=2.0e-6 set_at=2.5e-6 width=3e-9 edge=0.3e-9
 
 * rails through the board's source resistance, FLOOR and WELL as the released clamp leaves them
 vvdd vdd_src 0 pwl(0 0 {lead} 0 {lead+ramp} {vdd})

@@ -67,7 +67,7 @@ option numdgt=7
 save out vdd vmid vhi set_up set_mid set_down vvdd#branch vvmid#branch vvhi#branch vload#branch i(vpullup)
 + @m.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 0.05n $&stop_time 0 0.5n
+tran 0.05n $&stop_time 0 2n
 let ivdd = -i(vvdd)
 let ivmid = -i(vvmid)
 let ivhi = -i(vvhi)

@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vvdd#branch vvmid#branch vvhi#branch vload#branch out
-tran 0.1n 7u 0 2n
+tran 0.1n 7u 5.9u 10n
 let ivdd = -i(vvdd)
 let ivmid = -i(vvmid)
 let ivhi = -i(vvhi)

@@ -5,7 +5,6 @@
 * case 0 ramps every rail together for the burst of the tx bench, case 7 for that of the bipolar bench,
 * cases 1 to 6 are the rail orders
 .include rails.sp
-.param burst=1
 .param bipolar_start=2u
 
 * the one-shots need a tight truncation-error bound, or the long steps of the ramps clip their pulses
@@ -14,15 +13,19 @@
 * off devices drifted volts above its rail
 .option method=gear
 
-* sequencer: the tx burst, or held in reset (mid whenever vdd is up) through the rail orders
-.param idle={burst ? 0 : vdd}
-vseqmid mid_in 0 pwl(0 {idle} 100n {idle} 1.1u {vdd} 4u {vdd} 4.001u {idle} 4.05u {idle} 4.051u {vdd} 4.1u {vdd}
-+ 4.101u {idle} 4.15u {idle} 4.151u {vdd} 4.2u {vdd} 4.201u {idle} 4.25u {idle} 4.251u {vdd} 4.3u {vdd}
-+ 4.301u {idle} 4.35u {idle} 4.351u {vdd} 4.4u {vdd} 4.401u {idle} 4.45u {idle} 4.451u {vdd} 4.5u {vdd}
-+ 4.501u {idle} 4.55u {idle} 4.551u {vdd} 4.6u {vdd} 4.601u {idle} 4.65u {idle} 4.651u {vdd} 4.7u {vdd}
-+ 4.701u {idle} 4.75u {idle} 4.751u {vdd})
-vsequp up_in 0 pulse(0 {burst*vdd} 4u 1n 1n 49n 200n 4)
-vseqdown down_in 0 pulse(0 {burst*vdd} 4.1u 1n 1n 49n 200n 4)
+* sequencer: the tx burst, as the tx bench issues it; the rail orders hold it in reset (below)
+.param burst_start=2.5u
+vseqmid mid_in 0 pwl(0 0 100n 0 1.1u {vdd}
++ {burst_start} {vdd} {burst_start+1n} 0 {burst_start+50n} 0 {burst_start+51n} {vdd}
++ {burst_start+100n} {vdd} {burst_start+101n} 0 {burst_start+150n} 0 {burst_start+151n} {vdd}
++ {burst_start+200n} {vdd} {burst_start+201n} 0 {burst_start+250n} 0 {burst_start+251n} {vdd}
++ {burst_start+300n} {vdd} {burst_start+301n} 0 {burst_start+350n} 0 {burst_start+351n} {vdd}
++ {burst_start+400n} {vdd} {burst_start+401n} 0 {burst_start+450n} 0 {burst_start+451n} {vdd}
++ {burst_start+500n} {vdd} {burst_start+501n} 0 {burst_start+550n} 0 {burst_start+551n} {vdd}
++ {burst_start+600n} {vdd} {burst_start+601n} 0 {burst_start+650n} 0 {burst_start+651n} {vdd}
++ {burst_start+700n} {vdd} {burst_start+701n} 0 {burst_start+750n} 0 {burst_start+751n} {vdd})
+vsequp up_in 0 pulse(0 {vdd} {burst_start} 1n 1n 49n 200n 4)
+vseqdown down_in 0 pulse(0 {vdd} {burst_start+100n} 1n 1n 49n 200n 4)
 xbufup up_in up vdd 0 seq_buffer
 xbufmid mid_in mid vdd 0 seq_buffer
 xbufdown down_in down vdd 0 seq_buffer
@@ -31,6 +34,7 @@ xbufdown down_in down vdd 0 seq_buffer
 .csparam bipolar_start={bipolar_start}
 .csparam bipolar_window={bipolar_start-20n}
 .csparam bipolar_stop={bipolar_start+1.1u}
+.csparam burst_stop={burst_start+1.1u}
 
 * pulser and transducer
 xdut up mid down out vdd vmid vhi vhi_pullup 0 basil
@@ -56,11 +60,18 @@ compose bipolar_pulse_times values 0 0 0 1n 1n 99n 200n 4
 compose bipolar_pulse_high values 0 1 0 0 0 0 0 0
 compose bipolar_pulse_delay values 0 0 1 0 0 0 0 0
 
+* rail orders: the sequencer held in reset, so mid follows vdd through its buffer, and no burst
+compose order_mid_times values 0 0 1u 0
+compose order_mid_high values 0 1 0 1
+let order_mid = order_mid_times + level_vdd * order_mid_high
+compose order_pulse values 0 0 0 1n 1n 49n 200n 4
+
 * every node voltage of each case, no device internals
 foreach run_case 0 7 1 2 3 4 5 6
   if $run_case eq 1
-    alterparam burst=0
-    reset
+    alter @vseqmid[pwl] = order_mid
+    alter @vsequp[pulse] = order_pulse
+    alter @vseqdown[pulse] = order_pulse
   end
   * the bipolar case keeps the rails of case 0 and rewrites the sequencer sources
   if $run_case eq 7
@@ -74,14 +85,15 @@ foreach run_case 0 7 1 2 3 4 5 6
   end
   save nointernals
   if $run_case eq 0
-    tran 0.1n 5.1u 0 1n
+    tran 0.1n $&burst_stop 0 1n
     write soa_tx.raw
   else
     if $run_case eq 7
       tran 0.1n $&bipolar_stop $&bipolar_window 1n
       write soa_bipolar.raw
     else
-      tran 1n 13.1u 0 5n
+      * 20 ns steps, as in the power-up benches: with gear the one-shot pulses at release stay whole
+      tran 1n 13.1u 0 20n
       write soa_order{$run_case}.raw
     end
   end

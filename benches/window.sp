@@ -1,15 +1,19 @@
 * basil window: the clamp alone, each rail ramping last in turn, slow enough for the edges to be dc figures
-.param order=1 ramp=1e-3 lead=1e-6 fast_ramp=2e-6 settle=20e-6
+.param ramp=1e-3 lead=1e-6 fast_ramp=2e-6 settle=20e-6
 .param start_last={lead+fast_ramp+settle}
-.param stop={start_last+ramp+10e-6}
 
-* rails that sink as well as source, the last one ramping slowly
-.param start_vmid={order==1 ? start_last : lead} ramp_vmid={order==1 ? ramp : fast_ramp}
-.param start_vhi={order==2 ? start_last : lead} ramp_vhi={order==2 ? ramp : fast_ramp}
-.param start_vdd={order==3 ? start_last : lead} ramp_vdd={order==3 ? ramp : fast_ramp}
-vvhi vhi_src 0 pwl(0 0 {start_vhi} 0 {start_vhi+ramp_vhi} {vhi})
-vvmid vmid_src 0 pwl(0 0 {start_vmid} 0 {start_vmid+ramp_vmid} {vmid})
-vvdd vdd_src 0 pwl(0 0 {start_vdd} 0 {start_vdd+ramp_vdd} {vdd})
+* The last rail rises fast to a part of its level and then at the slope of its 1 ms ramp, so the run skips
+* the stretch of the ramp that no figure reads. Each part lies below the level at which an edge outside
+* its row's limits would fire (a window edge of 0.1, a vdd trip at 0.8 V), so a sample that fires early
+* still fails its row.
+.param slow_vmid=0.8 slow_vhi=0.8 slow_vdd=0.4
+
+* rails that sink as well as source; as parsed vmid ramps last, and the control section sets each order
+* with alter, so the netlist is parsed once
+vvhi vhi_src 0 pwl(0 0 {lead} 0 {lead+fast_ramp} {vhi} {lead+fast_ramp+1n} {vhi})
+vvmid vmid_src 0 pwl(0 0 {start_last} 0 {start_last+fast_ramp} {slow_vmid*vmid}
++ {start_last+fast_ramp+(1-slow_vmid)*ramp+1n} {vmid})
+vvdd vdd_src 0 pwl(0 0 {lead} 0 {lead+fast_ramp} {vdd} {lead+fast_ramp+1n} {vdd})
 rvhi vhi_src vhi 1
 rvmid vmid_src vmid 1
 rvdd vdd_src vdd 1
@@ -35,14 +39,30 @@ cwell well 0 2p
 .option reltol=1e-5 abstol=1e-13
 
 .csparam start_last={start_last}
-.csparam stop_time={stop}
+.csparam lead_time={lead}
+.csparam fast_ramp_time={fast_ramp}
+.csparam ramp_time={ramp}
+.csparam slow_vmid={slow_vmid}
+.csparam slow_vhi={slow_vhi}
+.csparam slow_vdd={slow_vdd}
+.csparam level_vhi={vhi}
+.csparam level_vmid={vmid}
+.csparam level_vdd={vdd}
 
 .control
 set num_threads=1
 
+* a rail's pwl (0 0 start 0 start+fast part*level start+fast+(1-part)*ramp level), 1 ns longer to keep
+* the times rising where part is 1
+compose pwl_on values 0 0 1 0 1 0 1 0
+compose pwl_fast values 0 0 0 0 1 0 1 0
+compose pwl_slow values 0 0 0 0 0 0 1 0
+compose pwl_part values 0 0 0 0 0 1 0 0
+compose pwl_top values 0 0 0 0 0 0 0 1
+define rail(start, part, level) start * pwl_on + fast_ramp_time * pwl_fast + ((1 - part) * ramp_time + 1n) * pwl_slow + level * (part * pwl_part + pwl_top)
+
 * vmid last: lower edge, and the holding currents with vmid absent
-alterparam order=1
-reset
+let stop_time = start_last + fast_ramp_time + (1 - slow_vmid) * ramp_time + 10e-6
 save hold_hi_b floor vhi vmid vdd vvhi#branch vvmid#branch vvdd#branch
 tran 0.5u $&stop_time 0 1u
 let window_start = start_last - 2e-6
@@ -65,8 +85,9 @@ set stack_absent_ua = $&stack_absent_ua
 destroy all
 
 * vhi last: upper edge
-alterparam order=2
-reset
+alter @vvhi[pwl] = rail(start_last, slow_vhi, level_vhi)
+alter @vvmid[pwl] = rail(lead_time, 1, level_vmid)
+let stop_time = start_last + fast_ramp_time + (1 - slow_vhi) * ramp_time + 10e-6
 save hold_hi_b floor vhi vmid
 tran 0.5u $&stop_time 0 1u
 * released: hold_hi_b past the middle of the high side, with vhi above 2 V
@@ -79,8 +100,9 @@ set window_high = $&window_high
 destroy all
 
 * vdd last: vdd trip, and the holding currents with vhi and vmid up
-alterparam order=3
-reset
+alter @vvhi[pwl] = rail(lead_time, 1, level_vhi)
+alter @vvdd[pwl] = rail(start_last, slow_vdd, level_vdd)
+let stop_time = start_last + fast_ramp_time + (1 - slow_vdd) * ramp_time + 10e-6
 save vdd xdut.vdd_ok vmid vvhi#branch vvmid#branch vvdd#branch
 tran 0.5u $&stop_time 0 1u
 let window_start = start_last - 2e-6
