@@ -36,8 +36,8 @@ xbufdown down_in down vdd 0 seq_buffer
 xbufmid mid_in mid vdd 0 seq_buffer
 xbufup up_in up vdd 0 seq_buffer
 
-* a tight truncation-error bound keeps the one-shot pulses whole at 2 ns steps; at trtol=1 the fast corner
-* stalled on a timestep too small where a reset met a set in the pull-up shifter, at 3 it keeps them within 0.1 ns
+* a tight truncation-error bound keeps the one-shot pulses whole at 5 ns steps, as at 2 ns; at trtol=1 the fast
+* corner stalled on a timestep too small where a reset met a set in the pull-up shifter, at 3 it keeps them within 0.1 ns
 .option trtol=3
 
 .csparam supply={vdd}
@@ -83,7 +83,7 @@ foreach steady 0 1 2
     end
   end
 
-  tran 0.1n $&stop_time $&go_time 2n
+  tran 0.1n $&stop_time $&go_time 5n
   let ipu = i(vpullup)
   let imid = -@m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
   let ipd = @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
