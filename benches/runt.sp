@@ -56,9 +56,9 @@ let points = vector(length(@v.xtraindown0.vtrain[pwl]))
 let times_only = 1 - (points - 2 * floor(points / 2))
 let unit_train = @v.xtraindown0.vtrain[pwl] * (1 - times_only)
 let points = vector(length(@vseqdown[pwl]))
-let down_end = points eq length(points) - 1
+let step_last = points eq length(points) - 1
 let points = vector(length(@vseqmid[pwl]))
-let mid_end = points eq length(points) - 1
+let mid_last = points eq length(points) - 1
 
 save out vdd vmid vhi up mid down
 + xdut.set_up xdut.rst_up xdut.set_mid xdut.rst_mid xdut.set_down xdut.rst_down
@@ -69,9 +69,9 @@ save out vdd vmid vhi up mid down
 set levels = ( down mid up )
 foreach steady 0 1 2
   let steady_level = $steady
-  alter @vseqdown[pwl] = @vseqdown[pwl] * (1 - down_end) + supply * (steady_level eq 0) * down_end
-  alter @vseqmid[pwl] = @vseqmid[pwl] * (1 - mid_end) + supply * (steady_level eq 1) * mid_end
-  alter @vsequp[pwl] = @vsequp[pwl] * (1 - down_end) + supply * (steady_level eq 2) * down_end
+  alter @vseqdown[pwl] = @vseqdown[pwl] * (1 - step_last) + supply * (steady_level eq 0) * step_last
+  alter @vseqmid[pwl] = @vseqmid[pwl] * (1 - mid_last) + supply * (steady_level eq 1) * mid_last
+  alter @vsequp[pwl] = @vsequp[pwl] * (1 - step_last) + supply * (steady_level eq 2) * step_last
 
   * the steady command drops for every runt; another command rises only for the runts of its own group
   foreach command 0 1 2

@@ -85,11 +85,11 @@ foreach run_case 0 7 1 2 3 4 5 6
   end
   save nointernals
   if $run_case eq 0
-    tran 0.1n $&burst_stop 0 1n
+    tran 0.1n $&burst_stop 0 2n
     write soa_tx.raw
   else
     if $run_case eq 7
-      tran 0.1n $&bipolar_stop $&bipolar_window 1n
+      tran 0.1n $&bipolar_stop $&bipolar_window 2n
       write soa_bipolar.raw
     else
       * 20 ns steps, as in the power-up benches: with gear the one-shot pulses at release stay whole
