@@ -2,10 +2,10 @@
 .param ramp=1e-3 lead=1e-6 fast_ramp=2e-6 settle=20e-6
 .param start_last={lead+fast_ramp+settle}
 
-* the last rail rises fast to a part of its level and then at the slope of its 1 ms ramp, so the run skips
-* the stretch of the ramp that no figure reads. Each part lies below the level at which an edge outside
-* its row's limits would fire (a window edge of 0.1 or more, a vdd trip below 0.8 V), so a sample that fires early
-* still fails its row.
+* the last rail rises fast to a part of its level and then at the slope of its 1 ms ramp, so the run
+* skips the stretch of the ramp that no figure reads. Each part lies below the level at which an edge
+* outside its row's limits would fire (a window edge of 0.1 or more, a vdd trip below 0.8 V), so a sample
+* that fires early still fails its row.
 .param slow_vmid=0.8 slow_vhi=0.8 slow_vdd=0.4
 
 * rails that sink as well as source; as parsed vmid ramps last, and the control section sets each order
