@@ -1,11 +1,31 @@
-* basil brownout: each rail dropped or sagged and restored, in receive and in transmit
+* basil brownout: one rail dropped or sagged and restored, in receive or in transmit
 .include driver.sp
 .include ../cells/basil.sp
 
+* one case a run, picked by event (the table of cases in the figures' brownout module):
+* 1 to 12 are each rail (vdd, vmid, vhi) dropped and sagged, in receive and in transmit;
+* 13 to 16 the vmid drop and sag again with vmid at the low edge of its range;
+* 17 and 18 the vmid drop in receive and the sag in transmit at the low edge, with a long hold at the bottom
+.param first={min(event, 12) - 1}
+.param rail_index={event > 12 ? 2 : floor(first/4) + 1}
+.param depth_index={event > 16 ? event - 16 : event > 12 ? floor((event - 13)/2) + 1 : floor((first - 4*floor(first/4))/2) + 1}
+.param transmit={event - 1 - 2*floor((event - 1)/2)}
+.param low_edge={event > 12}
+.param long_hold={event > 16}
+
 * each rail's level at the bottom of the event: 1 untouched, 0.5 sagged, 0 dropped
-.param level_vdd=1 level_vmid=1 level_vhi=1 transmit=0
-.param lead=0.1u ramp=1u fall=3u low=2u edge=1n
+.param level={(depth_index - 1)/2}
+.param level_vdd={rail_index == 1 ? level : 1}
+.param level_vmid={rail_index == 2 ? level : 1}
+.param level_vhi={rail_index == 3 ? level : 1}
+
+* 5 % below vhi/2, raised by 2 mV so that the pin stays inside the range under the board's drop
+.param vmid_full={low_edge ? 0.95*vmid + 2m : vmid}
+
+.param lead=0.1u ramp=1u fall=3u edge=1n
+.param low={long_hold ? 20u : 2u}
 .param rise={fall+ramp+low}
+.param stop={rise+ramp+3u}
 
 * the burst starts a period before the fall and ends at mid two periods into it; through a vdd loss
 * the sequencer holds up, its last command, until vdd returns and it resets to mid
@@ -22,8 +42,8 @@
 * rails from sources that sink as well as source, through the board's source resistance
 vvdd vdd_src 0 pwl(0 0 {lead} 0 {lead+ramp} {vdd} {fall} {vdd} {fall+ramp} {vdd*level_vdd}
 + {rise} {vdd*level_vdd} {rise+ramp} {vdd})
-vvmid vmid_src 0 pwl(0 0 {lead} 0 {lead+ramp} {vmid} {fall} {vmid} {fall+ramp} {vmid*level_vmid}
-+ {rise} {vmid*level_vmid} {rise+ramp} {vmid})
+vvmid vmid_src 0 pwl(0 0 {lead} 0 {lead+ramp} {vmid_full} {fall} {vmid_full} {fall+ramp} {vmid_full*level_vmid}
++ {rise} {vmid_full*level_vmid} {rise+ramp} {vmid_full})
 vvhi vhi_src 0 pwl(0 0 {lead} 0 {lead+ramp} {vhi} {fall} {vhi} {fall+ramp} {vhi*level_vhi}
 + {rise} {vhi*level_vhi} {rise+ramp} {vhi})
 rvdd vdd_src vdd 1
@@ -49,49 +69,34 @@ vload out load 0
 rload load 0 20k
 cload load 0 15p
 
+.csparam stop_time={stop}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set filetype=binary
 option numdgt=7
-set rails = ( vdd vmid vhi )
-set depths = ( drop sag )
-set modes = ( receive transmit )
-foreach rail_index 1 2 3
-  foreach depth_index 1 2
-    foreach mode_index 1 2
-      let position = $rail_index
-      set rail = $rails[$&position]
-      let level = ($depth_index - 1) / 2
-      let transmit = $mode_index - 1
-      alterparam level_vdd=1
-      alterparam level_vmid=1
-      alterparam level_vhi=1
-      alterparam level_$rail=$&level
-      alterparam transmit=$&transmit
-      reset
-      save out vdd vmid vhi up mid down xdut.floor vvdd#branch vvmid#branch vvhi#branch vload#branch
-      + i(vpullup)
-      + @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
-      + @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
-      tran 1n 10u 0 10n
-      let ivdd = -i(vvdd)
-      let ivmid = -i(vvmid)
-      let ivhi = -i(vvhi)
-      let iload = i(vload)
-      let ipu = i(vpullup)
-      let imid = -@m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
-      let ipd = @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
-      let floor = v(xdut.floor)
-      let position = $depth_index
-      set depth = $depths[$&position]
-      let position = $mode_index
-      set mode = $modes[$&position]
-      wrdata brownout_{$rail}_{$depth}_{$mode}.txt out vdd vmid vhi floor ivdd ivmid ivhi iload ipu imid ipd
-      + up mid down
-      destroy $curplot
-    end
-  end
-end
+
+* device terminals for the stress survey; the full listing carries every model card, so only mos lines stay
+listing expand > brownout_listing.txt
+shell sh -c "grep -E '^ *[0-9]+ : m[.]' brownout_listing.txt > brownout_devices.txt; rm -f brownout_listing.txt"
+
+* every node voltage for the survey, and the currents of the recovery figures
+save nointernals i(vpullup)
++ @m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 1n $&stop_time 0 10n
+
+let ivdd = -i(vvdd)
+let ivmid = -i(vvmid)
+let ivhi = -i(vvhi)
+let iload = i(vload)
+let ipu = i(vpullup)
+let imid = -@m.xdut.xmidsw.xmb.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ipd = @m.xdut.xlow.xcasc.msky130_fd_pr__nfet_g5v0d10v5[id]
+let floor = v(xdut.floor)
+wrdata brownout.txt out vdd vmid vhi floor ivdd ivmid ivhi iload ipu imid ipd up mid down
+write brownout.raw
 .endc
 .end

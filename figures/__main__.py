@@ -62,30 +62,33 @@ def runt_figures(arguments, folder):
 
 
 def brownout_figures(arguments, folder):
-    timeline = recovery.Timeline(arguments.fall, arguments.ramp, arguments.low, arguments.stop)
-    found = {}
-    for path in arguments.records:
-        case = os.path.splitext(os.path.basename(path))[0].removeprefix("brownout_")
-        rail = case.split("_")[0]
-        if rail not in ("vdd", "vmid", "vhi"):
-            raise WaveformError(f"{path}: the name does not start with the rail")
-        data = load(os.path.join(folder, path), recovery.COLUMNS, arguments.stop)
-        found[case] = result = recovery.recovery(data, timeline, rail)
-        print(f"{case}: rails {result.shoot_a * 1e6:.3g} uA, legs {result.leg_a * 1e6:.3g} uA, "
-              f"settled {result.settle_s * 1e6:.3g} us after the rails" + ("" if result.settled else " (not settled)")
-              + f", VHI - FLOOR {result.floor_peak_v:.3g} V peak, {result.floor_over_s * 1e6:.3g} us above 5.5 V"
-              + (f", last level held {result.held}" if rail == "vdd" else ""))
-    held = [result.held for case, result in found.items() if case.startswith("vdd_")]
-    if not held:
-        raise WaveformError("no vdd event among the records")
+    event = arguments.event or os.environ.get("SIGNOFF_EVENT")
+    if event is None:
+        raise WaveformError("no event: give --event or run under a row that sets it")
+    case = recovery.case(event)
+    timeline = recovery.timeline(case)
+    data = load(os.path.join(folder, arguments.record), recovery.COLUMNS, timeline.stop)
+    result = recovery.recovery(data, timeline, case.rail)
+    print(f"event {event}, {case.name}: rails {result.shoot_a * 1e6:.3g} uA, legs {result.leg_a * 1e6:.3g} uA, "
+          f"settled {result.settle_s * 1e6:.3g} us after the rails" + ("" if result.settled else " (not settled)")
+          + f", VHI - FLOOR {result.floor_peak_v:.3g} V peak, {result.floor_over_s * 1e6:.3g} us above 5.5 V"
+          + (f", last level held {result.held}" if case.rail == "vdd" else ""))
     values = {
-        "shoot_ua": max(result.shoot_a for result in found.values()) * 1e6,
-        "leg_ua": max(result.leg_a for result in found.values()) * 1e6,
-        "settle_us": max(result.settle_s for result in found.values()) * 1e6,
-        "floor_peak_v": max(result.floor_peak_v for result in found.values()),
-        "floor_over_us": max(result.floor_over_s for result in found.values()) * 1e6,
-        "vdd_hold_ok": min(held),
+        "shoot_ua": result.shoot_a * 1e6,
+        "leg_ua": result.leg_a * 1e6,
+        "settle_us": result.settle_s * 1e6,
+        "floor_peak_v": result.floor_peak_v,
+        "floor_over_us": result.floor_over_s * 1e6,
     }
+    if case.rail == "vdd":
+        values["vdd_hold_ok"] = result.held
+    if arguments.devices:
+        devices = stress.read_devices(os.path.join(folder, arguments.devices))
+        found = stress.survey(devices, [(case.name, os.path.join(folder, arguments.raw))])
+        for figure, worst in found.items():
+            print(f"worst {figure[:3]}: {worst.volts:.4g} V on {worst.device.label} ({worst.device.kind}) "
+                  f"at {worst.time * 1e6:.4f} us")
+            values[figure] = worst.volts
     return values, []
 
 
@@ -129,11 +132,10 @@ def main():
     runts.add_argument("--count", type=int, required=True, help="runt windows in each record")
     runts.add_argument("records", nargs="+", help="waveforms written by the deck, one a pair of levels")
     brownout = benches.add_parser("brownout")
-    brownout.add_argument("--fall", type=float, required=True, help="start of the rail's fall, s")
-    brownout.add_argument("--ramp", type=float, required=True, help="fall and return time of the rail, s")
-    brownout.add_argument("--low", type=float, required=True, help="time the rail stays down, s")
-    brownout.add_argument("--stop", type=float, required=True, help="last time the record must reach, s")
-    brownout.add_argument("records", nargs="+", help="waveforms written by the deck, named by rail, depth and mode")
+    brownout.add_argument("--event", help="case number from 1 (default: SIGNOFF_EVENT)")
+    brownout.add_argument("--record", default="brownout.txt", help="waveform written by the deck")
+    brownout.add_argument("--devices", help="device lines of the expanded listing, for the stress survey")
+    brownout.add_argument("--raw", default="brownout.raw", help="binary rawfile of node voltages")
     arguments = parser.parse_args()
 
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -15,6 +15,49 @@ SOURCE_DROP = 1e-3
 
 
 @dataclass
+class Case:
+    rail: str
+    depth: str
+    mode: str
+    low_edge: bool = False
+    low: float = 2e-6
+
+    @property
+    def name(self):
+        return "_".join([self.rail, self.depth, self.mode] + (["low_edge"] if self.low_edge else [])
+                        + ([f"hold_{self.low * 1e6:.3g}us"] if self.low != 2e-6 else []))
+
+
+# the brownout deck's events, numbered from 1 in this order
+CASES = [Case(rail, depth, mode) for rail in ("vdd", "vmid", "vhi") for depth in ("drop", "sag")
+         for mode in ("receive", "transmit")]
+CASES += [Case("vmid", depth, mode, low_edge=True) for depth in ("drop", "sag") for mode in ("receive", "transmit")]
+CASES += [Case("vmid", "drop", "receive", low_edge=True, low=20e-6),
+          Case("vmid", "sag", "transmit", low_edge=True, low=20e-6)]
+FALL = 3e-6
+RAMP = 1e-6
+# the record runs this long past the rail's return, which covers settling and the last microsecond's current
+TAIL = 3e-6
+
+
+def case(event):
+    """The brownout case of an event number as the deck's parameter gives it."""
+    try:
+        value = float(event)
+    except (TypeError, ValueError) as error:
+        raise WaveformError(f"event {event!r} is not a case number") from error
+    if value != round(value) or not 1 <= value <= len(CASES):
+        raise WaveformError(f"event {event!r} is not a case number from 1 to {len(CASES)}")
+    number = int(round(value))
+    return CASES[number - 1]
+
+
+def timeline(found):
+    # rounded to the picosecond, or the sum lands a hair past the deck's own stop time
+    return Timeline(FALL, RAMP, found.low, round(FALL + 2 * RAMP + found.low + TAIL, 12))
+
+
+@dataclass
 class Timeline:
     fall: float
     ramp: float

@@ -116,3 +116,24 @@ def test_rails_never_back_or_a_short_record_fail():
     short = {name: values[: len(values) // 2] for name, values in record().items()}
     with pytest.raises(WaveformError):
         recovery.recovery(short, TIMELINE, "vhi")
+
+
+@pytest.mark.parametrize("event, name", [(1, "vdd_drop_receive"), ("6", "vmid_drop_transmit"), ("11.0", "vhi_sag_receive"),
+                                         (16, "vmid_sag_transmit_low_edge"),
+                                         (18, "vmid_sag_transmit_low_edge_hold_20us")])
+def test_each_event_number_names_its_case(event, name):
+    assert recovery.case(event).name == name
+
+
+def test_the_long_hold_moves_the_return_and_the_end_of_the_record():
+    short = recovery.timeline(recovery.case(5))
+    long = recovery.timeline(recovery.case(17))
+    assert short.rise == pytest.approx(6e-6) and short.stop == pytest.approx(10e-6)
+    assert long.rise - short.rise == pytest.approx(18e-6)
+    assert long.stop - short.stop == pytest.approx(18e-6)
+
+
+@pytest.mark.parametrize("event", [0, 19, "2.5", "vmid", None])
+def test_an_event_outside_the_table_fails(event):
+    with pytest.raises(WaveformError):
+        recovery.case(event)
