@@ -86,8 +86,10 @@ def brownout_figures(arguments, folder):
         devices = stress.read_devices(os.path.join(folder, arguments.devices))
         found = stress.survey(devices, [(case.name, os.path.join(folder, arguments.raw))])
         for figure, worst in found.items():
-            print(f"worst {figure[:3]}: {worst.volts:.4g} V on {worst.device.label} ({worst.device.kind}) "
-                  f"at {worst.time * 1e6:.4f} us")
+            # extracted devices carry bare numbers, so the terminals name them
+            device = worst.device
+            print(f"worst {figure[:3]}: {worst.volts:.4g} V on {device.label} ({device.kind}, drain {device.drain}, "
+                  f"gate {device.gate}, source {device.source}) at {worst.time * 1e6:.4f} us")
             values[figure] = worst.volts
     return values, []
 

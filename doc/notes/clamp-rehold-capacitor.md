@@ -28,3 +28,26 @@ The re-hold now happens, but only once VMID returns, so the stress during the co
 
 Three attempts are now recorded. Keeping VHI - FLOOR within 5.5 V needs FLOOR to leave VMID before VMID has fallen by about 0.5 V at fast. A capacitive trigger on FLOOR can act only after FLOOR has fallen by about one PMOS threshold, and opening the switch then needs a pull-down referenced below floor_mid, which follows VMID down, so none of these devices reaches that with zero static current.
 
+
+## Fourth attempt: a held copy of FLOOR and a native trip
+
+The fourth attempt tried to catch the collapse itself. A copy of FLOOR is held on a 10 x 10 um MIM capacitor to VSS and follows FLOOR up through a p-well to n-diffusion diode (xcopy_diode), so it holds the peak of FLOOR less the diode's drop and never follows FLOOR down. A native NMOS (xtrip_sense, nfet_05v0_nvt, w = 10, l = 1, gate on the copy, source and body on FLOOR) conducts once FLOOR falls below the copy, pulls the trip node down from VHI through a copy-gated PMOS cascode against a weak VHI keeper, and trip turns on a PMOS (xtrip_lift) that lifts hold_hi to VHI. A second native NMOS (xtrip_open) clears the FLOOR switch's gate to the falling middle node, because the existing clear path has no drive while FLOOR still follows VMID. Nothing conducts while FLOOR sits at or above the copy, so the path draws no static current. The copy is not refreshed at command edges, and its trip is set by the diode's drop and the native threshold, not by VHI - 5.5 V.
+
+Four variants ran in the brownout bench with the whole pulser from its schematics. The row before is the extracted leg, whose figures match the schematic's in the table of the third attempt.
+
+| variant | copy, trip | case | VHI - FLOOR peak | above 5.5 V | legs | settle |
+|---|---|---|---|---|---|---|
+| before | | VMID drop, receive, tt | 9.50 V | 3.68 us | 289 uA | 0 |
+| a | NMOS follower with its body on the copy, 5 V NMOS trip (w = 4) | VMID drop, receive, tt | 9.50 V | 3.69 us | 290 uA | 0 |
+| b | NMOS follower with its body on VSS, 5 V NMOS trip (w = 10) | VMID drop, receive, tt | 7.67 V | 1.37 us | 287 uA | 0 |
+| b | | VMID drop, transmit, tt | 7.67 V | 1.37 us | 0.08 uA | 0.11 us |
+| c | diode copy, native trip | VMID drop, receive, tt | 6.66 V | 0.64 us | 1.33 uA | 0.10 us |
+| c | | same at the low edge of VMID, tt | 6.91 V | 0.83 us | 284 uA | 0 |
+| d | as c, with a native clear of the FLOOR switch | VMID drop, receive, tt | 5.81 V | 0.24 us | 1.32 uA | 0.11 us |
+| d | | same at the low edge of VMID, tt | 6.05 V | 0.45 us | 284 uA | 0 (clamp held to the end) |
+| d | | VMID drop, receive, fast | 5.92 V | 0.34 us | 0.35 uA | never |
+| d | | same at the low edge of VMID, fast | 6.17 V | 0.56 us | 0.33 uA | never |
+
+In variant a the follower's body junction dragged the copy down with FLOOR. In b the body effect left the copy 1.4 V below FLOOR, so FLOOR fell 2.3 V before the trip. With the diode and the native device the trip came after a fall of about 0.7 V at tt, the high side held within 0.1 us, the low side followed through the up path, and the mid switch was off before VMID returned, so legs and settling were met in the VMID drop in receive at tt.
+
+Variant d is not kept, for three reasons. FLOOR still falls about 0.5 V during the 0.1 us that the trip and the switch take, so the peak stays above 5.5 V at both corners. The copy follows FLOOR up to VHI/2 while the stacks hold after the event, and the release then takes FLOOR down to VMID, which at fast and at the low edge of VMID puts FLOOR 0.03 to 0.14 V below the copy, enough for the native device to re-hold. The clamp then stays held to the end of the record (hold_hi 8.3 V at tt, 9.9 V at fast), the false re-hold that DR-29 predicts, so the output never settles. And the copy's distance from FLOOR is the diode's drop, which shrinks as the copy is left alone; in a long receive the native device would sit at zero gate drive. A trip that is set from VHI - 5.5 V, and a copy that the release itself refreshes, are what this attempt lacked.
