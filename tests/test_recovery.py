@@ -1,3 +1,8 @@
+import os
+import pathlib
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -6,6 +11,7 @@ from figures.waveform import WaveformError
 
 from synthetic import VDD, VHI, VMID
 
+ROOT = pathlib.Path(__file__).parent.parent
 STEP = 2e-9
 TIMELINE = recovery.Timeline(fall=2e-6, ramp=1e-6, low=1e-6, stop=8e-6)
 LOAD = VMID / 20e3
@@ -137,3 +143,15 @@ def test_the_long_hold_moves_the_return_and_the_end_of_the_record():
 def test_an_event_outside_the_table_fails(event):
     with pytest.raises(WaveformError):
         recovery.case(event)
+
+
+@pytest.mark.parametrize("event, message", [(None, "no event"), ("7", "brownout.txt")])
+def test_the_brownout_post_fails_without_its_event_or_its_record(tmp_path, event, message):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_EVENT"}
+    environment.update(SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
+    if event is not None:
+        environment["SIGNOFF_EVENT"] = event
+    result = subprocess.run([sys.executable, "-m", "figures", "brownout"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stderr
