@@ -51,3 +51,23 @@ Four variants ran in the brownout bench with the whole pulser from its schematic
 In variant a the follower's body junction dragged the copy down with FLOOR. In b the body effect left the copy 1.4 V below FLOOR, so FLOOR fell 2.3 V before the trip. With the diode and the native device the trip came after a fall of about 0.7 V at tt, the high side held within 0.1 us, the low side followed through the up path, and the mid switch was off before VMID returned, so legs and settling were met in the VMID drop in receive at tt.
 
 Variant d is not kept, for three reasons. FLOOR still falls about 0.5 V during the 0.1 us that the trip and the switch take, so the peak stays above 5.5 V at both corners. The copy follows FLOOR up to VHI/2 while the stacks hold after the event, and the release then takes FLOOR down to VMID, which at fast and at the low edge of VMID puts FLOOR 0.03 to 0.14 V below the copy, enough for the native device to re-hold. The clamp then stays held to the end of the record (hold_hi 8.3 V at tt, 9.9 V at fast), the false re-hold that DR-29 predicts, so the output never settles. And the copy's distance from FLOOR is the diode's drop, which shrinks as the copy is left alone; in a long receive the native device would sit at zero gate drive. A trip that is set from VHI - 5.5 V, and a copy that the release itself refreshes, are what this attempt lacked.
+
+### Copy sampled from the window's lower tap
+
+Four more variants kept the native trip and changed where the copy comes from. All ran with the whole pulser from its schematics.
+
+| variant | change from d | case | VHI - FLOOR peak | above 5.5 V | legs | settle |
+|---|---|---|---|---|---|---|
+| e | copy reset to VSS by an NMOS gated by hold_lo while the low side holds | | | | | |
+| f | no diode; the copy (5 x 5 um) samples tap_low, 7/15 of VHI, through an NMOS gated by hold_hi while the clamp holds | VMID drop, receive, tt | 6.25 V | 0.57 us | 288 uA | 0 |
+| f | | same at the low edge of VMID, tt | 6.50 V | 0.75 us | 284 uA | 0 |
+| f | | VMID drop, receive, fast | 6.46 V | 0.73 us | 303 uA | 0 |
+| f | | same at the low edge of VMID, fast | 6.77 V | 0.90 us | 300 uA | 0 |
+| g | as f, copy 15 x 15 um, both native devices at w = 4 | VMID drop, receive, tt | 5.85 V | 0.27 us | 1.40 uA | 0.12 us |
+| g | | same at the low edge of VMID, tt | 6.13 V | 0.51 us | 284 uA | 0 |
+| h | as g, copy 10 x 10 um, sampled through a PMOS gated by rel | VMID drop, receive, tt | 5.93 V | 0.34 us | 288 uA | 0 |
+| h | | same at the low edge of VMID, tt | 6.21 V | 0.57 us | 284 uA | 0 |
+
+In e the copy diode conducts from FLOOR into the reset device, which held FLOOR near 1 V at power-up, and the run reached its 3-minute time-out. Sampling tap_low sets the trip at 8/15 of VHI below VHI, plus the native threshold, because the window only releases with VMID above tap_low. The copy then sits below FLOOR after every release and the clamp releases again normally after the event, which removes the false re-hold of d.
+
+Three problems remain. After a 1 us ramp the taps have not settled when the clamp releases, so the copy is sampled 0.6 to 1.4 V below 7/15 of VHI (3.0 to 3.8 V against 4.43 V at tt) and the trip comes late. In f the gate capacitance of the two native devices pulled the copy down with FLOOR (4.52 V to 3.64 V during the fall at fast), which is why g uses a larger copy and narrower devices. And the trip, the lift of hold_hi and the opening of the FLOOR switch take 0.1 to 0.15 us together, during which VMID falls another 0.5 to 0.7 V, so no variant keeps VHI - FLOOR within 5.5 V. Legs and settling are met only when the high side holds again while VMID is still above about 3.8 V at tt, because the mid switch is then held from hold_lo, which needs VMID well above S. Variants g and h also overstress their own devices at power-up while the copy lags: xcopy_switch sees 7.48 V from gate to source in g, and xtrip_cascode 7.40 V in h. None of the variants is kept, and none was drawn or run through the window, clamp or receive benches.
