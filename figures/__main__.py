@@ -68,6 +68,7 @@ def brownout_figures(arguments, folder):
     case = recovery.case(event)
     timeline = recovery.timeline(case)
     data = load(os.path.join(folder, arguments.record), recovery.COLUMNS, timeline.stop)
+    recovery.check_case(data, case, timeline)
     result = recovery.recovery(data, timeline, case.rail)
     print(f"event {event}, {case.name}: rails {result.shoot_a * 1e6:.3g} uA, legs {result.leg_a * 1e6:.3g} uA, "
           f"settled {result.settle_s * 1e6:.3g} us after the rails" + ("" if result.settled else " (not settled)")

@@ -46,10 +46,30 @@ def case(event):
         value = float(event)
     except (TypeError, ValueError) as error:
         raise WaveformError(f"event {event!r} is not a case number") from error
-    if value != round(value) or not 1 <= value <= len(CASES):
+    if not 1 <= value <= len(CASES) or value != round(value):
         raise WaveformError(f"event {event!r} is not a case number from 1 to {len(CASES)}")
     number = int(round(value))
     return CASES[number - 1]
+
+
+def check_case(data, found, timeline):
+    """Fails unless the record shows the case's rail at its depth and VMID at its level, so deck and table agree."""
+    time = data["time"]
+    before = (time >= timeline.fall - 0.5e-6) & (time < timeline.fall)
+    bottom = (time > timeline.fall + timeline.ramp + 0.1e-6) & (time < timeline.rise)
+    if not before.any() or not bottom.any():
+        raise WaveformError("record too short for its case")
+    depth = {"drop": 0.0, "sag": 0.5}[found.depth]
+    for rail in ("vdd", "vmid", "vhi"):
+        level = np.mean(data[rail][bottom]) / np.mean(data[rail][before])
+        expected = depth if rail == found.rail else 1.0
+        if abs(level - expected) > 0.1:
+            raise WaveformError(f"{found.name}: {rail} at {level:.2f} of its value through the hold, "
+                                f"expected {expected:.2f}")
+    ratio = np.mean(data["vmid"][before]) / np.mean(data["vhi"][before] / 2)
+    expected = 0.95 if found.low_edge else 1.0
+    if abs(ratio - expected) > 0.01:
+        raise WaveformError(f"{found.name}: VMID at {ratio:.3f} of VHI/2, expected {expected:.2f}")
 
 
 def timeline(found):

@@ -155,3 +155,20 @@ def test_the_brownout_post_fails_without_its_event_or_its_record(tmp_path, event
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert message in result.stderr
+
+
+def test_a_record_that_matches_its_case_passes_the_check():
+    recovery.check_case(record(rail="vhi", depth=0.5), recovery.Case("vhi", "sag", "receive"), TIMELINE)
+
+
+@pytest.mark.parametrize("found", [recovery.Case("vmid", "sag", "receive"), recovery.Case("vhi", "drop", "receive"),
+                                   recovery.Case("vhi", "sag", "receive", low_edge=True)])
+def test_a_record_of_another_case_fails_the_check(found):
+    with pytest.raises(WaveformError):
+        recovery.check_case(record(rail="vhi", depth=0.5), found, TIMELINE)
+
+
+@pytest.mark.parametrize("event", ["nan", "inf"])
+def test_an_event_that_is_not_a_finite_number_fails(event):
+    with pytest.raises(WaveformError):
+        recovery.case(event)
