@@ -77,4 +77,15 @@ Four more variants kept the native trip and changed where the copy comes from. A
 
 In e the copy diode conducts from FLOOR into the reset device, which held FLOOR near 1 V at power-up, and the run reached its 3-minute time-out. Sampling tap_low sets the trip at 8/15 of VHI below VHI, plus the native threshold, because the window only releases with VMID above tap_low. The copy then sits below FLOOR after every release and the clamp releases again normally after the event, which removes the false re-hold of d.
 
-Three problems remain. After a 1 us ramp the taps have not settled when the clamp releases, so the copy is sampled 0.6 to 1.4 V below 7/15 of VHI (3.0 to 3.8 V against 4.43 V at tt) and the trip comes late. In f the gate capacitance of the two native devices pulled the copy down with FLOOR (4.52 V to 3.64 V during the fall at fast), which is why g uses a larger copy and narrower devices. And the trip, the lift of hold_hi and the opening of the FLOOR switch take 0.1 to 0.15 us together, during which VMID falls another 0.5 to 0.7 V, so no variant keeps VHI - FLOOR within 5.5 V. Legs and settling are met only when the high side holds again while VMID is still above about 3.8 V at tt, because the mid switch is then held from hold_lo, which needs VMID well above S. Variants g and h also overstress their own devices at power-up while the copy lags: xcopy_switch sees 7.48 V from gate to source in g, and xtrip_cascode 7.40 V in h. None of the variants is kept, and none was drawn or run through the window, clamp or receive benches.
+Three problems remain. After a 1 us ramp the taps have not settled when the clamp releases, so the copy is sampled 0.6 to 1.4 V below 7/15 of VHI (3.0 to 3.8 V against 4.43 V at tt) and the trip comes late. In f the gate capacitance of the two native devices pulled the copy down with FLOOR (4.52 V to 3.64 V during the fall at fast), which is why g uses a larger copy and narrower devices. And the trip, the lift of hold_hi and the opening of the FLOOR switch take 0.1 to 0.15 us together, during which VMID falls another 0.5 to 0.7 V, so no variant keeps VHI - FLOOR within 5.5 V. Legs and settling are met only when the high side holds again while VMID is still above about 3.8 V at tt, because the mid switch is then held from hold_lo, which needs VMID well above S. Variants g and h also overstress their own devices at power-up while the copy lags: xcopy_switch sees 7.48 V from gate to source in g, and xtrip_cascode 7.40 V in h. None of the variants is kept or drawn.
+
+Variant g was also run over every VMID case of the brownout bench and through the window bench (whole pulser from its schematics).
+
+| VMID cases, variant g | VHI - FLOOR peak | above 5.5 V | legs | settle |
+|---|---|---|---|---|
+| drop and sag, receive and transmit, tt | 5.80 to 5.86 V | 0.27 to 0.31 us | 0.03 to 1.40 uA | 0.11 to 0.12 us |
+| drop and sag, receive and transmit, fast | 5.98 to 6.04 V | 0.45 to 0.51 us | 0.03 to 0.40 uA | 0.10 to 0.11 us |
+| the same at the low edge of VMID, tt | 6.08 to 6.13 V | 0.51 to 0.61 us | 27 to 284 uA | 0 |
+| the same at the low edge of VMID, fast | 6.26 to 6.33 V | 0.67 to 0.81 us | 27 to 299 uA | 0 |
+
+At nominal VMID the high side holds again within the collapse, the low side follows, the mid switch is off before VMID returns, and the clamp releases once more at the lower edge of the window, so legs and settling are met in all eight cases at both corners. At the low edge the copy's lag after the 1 us power-up delays the trip until VMID is below about 3.8 V, and the mid switch then carries the load as VMID returns. The window bench at fast over two samples stays met (window_low 0.0322 to 0.0330, window_high 0.0338 to 0.0339, 2.71 nA after release) and shows the copy switch's load on tap_low as a release about 29 mV closer to VHI/2. In the receive bench at fast the quiescent current with variant g is 0.190 uA (0.018 uA from VHI), within the 0.5 uA row, although the copy there still sits about 0.6 V below FLOOR from the power-up lag rather than the 0.33 V that tap_low gives once settled.
