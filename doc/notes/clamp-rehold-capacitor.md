@@ -89,3 +89,5 @@ Variant g was also run over every VMID case of the brownout bench and through th
 | the same at the low edge of VMID, fast | 6.26 to 6.33 V | 0.67 to 0.81 us | 27 to 299 uA | 0 |
 
 At nominal VMID the high side holds again within the collapse, the low side follows, the mid switch is off before VMID returns, and the clamp releases once more at the lower edge of the window, so legs and settling are met in all eight cases at both corners. At the low edge the copy's lag after the 1 us power-up delays the trip until VMID is below about 3.8 V, and the mid switch then carries the load as VMID returns. The window bench at fast over two samples stays met (window_low 0.0322 to 0.0330, window_high 0.0338 to 0.0339, 2.71 nA after release) and shows the copy switch's load on tap_low as a release about 29 mV closer to VHI/2. In the receive bench at fast the quiescent current with variant g is 0.190 uA (0.018 uA from VHI), within the 0.5 uA row, although the copy there still sits about 0.6 V below FLOOR from the power-up lag rather than the 0.33 V that tap_low gives once settled.
+
+A last variant i went the other way, with a 6 x 6 um copy and native devices of w = 1 (trip) and w = 2 (FLOOR switch clear), so that the copy settles sooner after power-up. The slower trip then came too late at tt: 6.14 V and 0.49 us with 288 uA of legs in the VMID drop in receive, and 6.39 V and 0.66 us with 284 uA at the low edge of VMID.
