@@ -15,6 +15,69 @@ SOURCE_DROP = 1e-3
 
 
 @dataclass
+class Case:
+    rail: str
+    depth: str
+    mode: str
+    low_edge: bool = False
+    low: float = 2e-6
+
+    @property
+    def name(self):
+        return "_".join([self.rail, self.depth, self.mode] + (["low_edge"] if self.low_edge else [])
+                        + ([f"hold_{self.low * 1e6:.3g}us"] if self.low != 2e-6 else []))
+
+
+# the brownout deck's events, numbered from 1 in this order
+CASES = [Case(rail, depth, mode) for rail in ("vdd", "vmid", "vhi") for depth in ("drop", "sag")
+         for mode in ("receive", "transmit")]
+CASES += [Case("vmid", depth, mode, low_edge=True) for depth in ("drop", "sag") for mode in ("receive", "transmit")]
+CASES += [Case("vmid", "drop", "receive", low_edge=True, low=20e-6),
+          Case("vmid", "sag", "transmit", low_edge=True, low=20e-6)]
+FALL = 3e-6
+RAMP = 1e-6
+# the record runs this long past the rail's return, which covers settling and the last microsecond's current
+TAIL = 3e-6
+
+
+def case(event):
+    """The brownout case of an event number as the deck's parameter gives it."""
+    try:
+        value = float(event)
+    except (TypeError, ValueError) as error:
+        raise WaveformError(f"event {event!r} is not a case number") from error
+    if not 1 <= value <= len(CASES) or value != round(value):
+        raise WaveformError(f"event {event!r} is not a case number from 1 to {len(CASES)}")
+    number = int(round(value))
+    return CASES[number - 1]
+
+
+def check_case(data, found, timeline):
+    """Fails unless the record shows the case's rail at its depth and VMID at its level, so deck and table agree."""
+    time = data["time"]
+    before = (time >= timeline.fall - 0.5e-6) & (time < timeline.fall)
+    bottom = (time > timeline.fall + timeline.ramp + 0.1e-6) & (time < timeline.rise)
+    if not before.any() or not bottom.any():
+        raise WaveformError("record too short for its case")
+    depth = {"drop": 0.0, "sag": 0.5}[found.depth]
+    for rail in ("vdd", "vmid", "vhi"):
+        level = np.mean(data[rail][bottom]) / np.mean(data[rail][before])
+        expected = depth if rail == found.rail else 1.0
+        if abs(level - expected) > 0.1:
+            raise WaveformError(f"{found.name}: {rail} at {level:.2f} of its value through the hold, "
+                                f"expected {expected:.2f}")
+    ratio = np.mean(data["vmid"][before]) / np.mean(data["vhi"][before] / 2)
+    expected = 0.95 if found.low_edge else 1.0
+    if abs(ratio - expected) > 0.01:
+        raise WaveformError(f"{found.name}: VMID at {ratio:.3f} of VHI/2, expected {expected:.2f}")
+
+
+def timeline(found):
+    # rounded to the picosecond, or the sum lands a hair past the deck's own stop time
+    return Timeline(FALL, RAMP, found.low, round(FALL + 2 * RAMP + found.low + TAIL, 12))
+
+
+@dataclass
 class Timeline:
     fall: float
     ramp: float

@@ -1,3 +1,8 @@
+import os
+import pathlib
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -6,6 +11,7 @@ from figures.waveform import WaveformError
 
 from synthetic import VDD, VHI, VMID
 
+ROOT = pathlib.Path(__file__).parent.parent
 STEP = 2e-9
 TIMELINE = recovery.Timeline(fall=2e-6, ramp=1e-6, low=1e-6, stop=8e-6)
 LOAD = VMID / 20e3
@@ -116,3 +122,53 @@ def test_rails_never_back_or_a_short_record_fail():
     short = {name: values[: len(values) // 2] for name, values in record().items()}
     with pytest.raises(WaveformError):
         recovery.recovery(short, TIMELINE, "vhi")
+
+
+@pytest.mark.parametrize("event, name", [(1, "vdd_drop_receive"), ("6", "vmid_drop_transmit"), ("11.0", "vhi_sag_receive"),
+                                         (16, "vmid_sag_transmit_low_edge"),
+                                         (18, "vmid_sag_transmit_low_edge_hold_20us")])
+def test_each_event_number_names_its_case(event, name):
+    assert recovery.case(event).name == name
+
+
+def test_the_long_hold_moves_the_return_and_the_end_of_the_record():
+    short = recovery.timeline(recovery.case(5))
+    long = recovery.timeline(recovery.case(17))
+    assert short.rise == pytest.approx(6e-6) and short.stop == pytest.approx(10e-6)
+    assert long.rise - short.rise == pytest.approx(18e-6)
+    assert long.stop - short.stop == pytest.approx(18e-6)
+
+
+@pytest.mark.parametrize("event", [0, 19, "2.5", "vmid", None])
+def test_an_event_outside_the_table_fails(event):
+    with pytest.raises(WaveformError):
+        recovery.case(event)
+
+
+@pytest.mark.parametrize("event, message", [(None, "no event"), ("7", "brownout.txt")])
+def test_the_brownout_post_fails_without_its_event_or_its_record(tmp_path, event, message):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_EVENT"}
+    environment.update(SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
+    if event is not None:
+        environment["SIGNOFF_EVENT"] = event
+    result = subprocess.run([sys.executable, "-m", "figures", "brownout"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+def test_a_record_that_matches_its_case_passes_the_check():
+    recovery.check_case(record(rail="vhi", depth=0.5), recovery.Case("vhi", "sag", "receive"), TIMELINE)
+
+
+@pytest.mark.parametrize("found", [recovery.Case("vmid", "sag", "receive"), recovery.Case("vhi", "drop", "receive"),
+                                   recovery.Case("vhi", "sag", "receive", low_edge=True)])
+def test_a_record_of_another_case_fails_the_check(found):
+    with pytest.raises(WaveformError):
+        recovery.check_case(record(rail="vhi", depth=0.5), found, TIMELINE)
+
+
+@pytest.mark.parametrize("event", ["nan", "inf"])
+def test_an_event_that_is_not_a_finite_number_fails(event):
+    with pytest.raises(WaveformError):
+        recovery.case(event)
