@@ -15,4 +15,4 @@ The current traced at tt, 3.9 us into a VMID drop in receive, ran from VHI throu
 | slow_hot | 9.00 | 3.56 | 3547 (drop, transmit) |
 | fast | 10.00 | 3.80 | 304 (drop, receive) |
 
-In receive the mid switch stays on, BST is held up by the trickle, and as VMID returns the switch carries the load current before the release floor, since neither side of the clamp holds again. BST - S reaches VHI meanwhile, beyond the 5.5 V gate limit of the switch. In transmit the low side holds again by its own detector as VMID returns, but releases as soon as that detector fires near 3.3 V, because the high side is still released; at slow_hot the fresh mid command then turns the switch on before the release floor and it charges the load at 3.5 mA, and at the other corners the edge is lost at low VMID and the output stays at ground. A re-hold of the high side that would stop both is recorded, with its three attempts, in the note on the re-hold of the high side on a falling VMID.
+In receive the mid switch stays on, BST is held up by the trickle, and as VMID returns the switch carries the load current before the release floor, since neither side of the clamp holds again. BST - S reaches VHI meanwhile, beyond the 5.5 V gate limit of the switch. In transmit the low side holds again by its own detector as VMID returns, but releases as soon as that detector fires near 3.3 V, because the high side is still released; at slow_hot the fresh mid command then turns the switch on before the release floor and it charges the load at 3.5 mA, and at the other corners the edge is lost at low VMID and the output stays at ground. A re-hold of the high side that would stop both is recorded, with its three attempts, in the notes on the re-hold of the high side on a falling VMID.
