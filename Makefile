@@ -43,6 +43,8 @@ layout:
 # each block's shortest bench once at the crossings of the ranges, outside CI; results go to doc/crossings.md
 CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_passives_low,fast_passives_high
 CROSSING_BENCHES := tx clamp window
+# the command path's stress cases, run with the soa bench alone
+STRESS_CROSSINGS := fast_vmid_low,fast_vmid_high,fast_cold
 
 crossings: layout
 	mkdir -p build/crossings
@@ -52,3 +54,5 @@ crossings: layout
 	done
 	signoff sim crossings/basil_highside_crossings.toml leg --corner $(CROSSINGS) -j 2 \
 	    --out build/crossings/leg | tee build/crossings/leg.log
+	signoff sim crossings/basil_crossings.toml soa --corner $(STRESS_CROSSINGS) --samples 0 -j 2 \
+	    --out build/crossings/soa | tee build/crossings/soa.log

@@ -110,6 +110,26 @@ def chain_steps(chain):
     return steps
 
 
+def break_times(chain, steps):
+    """Break before make of each pattern step: its own set pulse less the last reset pulse that the command
+    started on the legs it turns off."""
+    threshold = 0.5 * chain["vmid"][-1]
+    resets = {level: [rise for rise, _ in pulses(chain["time"], chain[f"rst_{level}"], threshold)]
+              for level in LEVELS}
+    found = []
+    for when, level, rise in steps:
+        latest = []
+        for other in LEVELS:
+            if other == level:
+                continue
+            first = next((reset for reset in resets[other] if reset > when), None)
+            if first is None:
+                raise WaveformError(f"no reset pulse of the {other} leg after the {level} command at {when:.4g} s")
+            latest.append(first)
+        found.append(rise - max(latest))
+    return found
+
+
 def pulse_energy(chain, steps, quarter):
     """Chain energy over the last period, shared among the command pulses in it."""
     start = steps[-4][0]

@@ -115,6 +115,7 @@ def main():
         # block runs
         chain = simulate("model_chain", CHAIN, folder)
         steps = model.chain_steps(chain)
+        breaks = model.break_times(chain, steps)
         write_pulses(os.path.join(folder, "model_pulses.inc"), chain, steps)
         stage = simulate("model_stage", STAGE, folder)
 
@@ -143,6 +144,9 @@ def main():
         print(f"model: {failure}", file=sys.stderr)
         return 1
 
+    print(f"break_min_ns = {min(breaks) * 1e9:.6g}")
+    print(f"break_max_ns = {max(breaks) * 1e9:.6g}")
+    print(f"chain_energy_pj = {4 * values['energy_pulse'] * 1e12:.6g}")
     print(f"rise_error_pct = {error:.6g}")
     print(f"model_rise_ns = {max(seconds for _, seconds in mine) * 1e9:.6g}")
     print(f"transistor_rise_ns = {max(seconds for _, seconds in transistors) * 1e9:.6g}")

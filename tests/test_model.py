@@ -140,6 +140,45 @@ def test_extract_recovers_the_edges_delays_and_energies():
     assert values["energy_pulse"] == pytest.approx(225e-12, rel=0.01)
 
 
+def with_resets(chain, delay):
+    """Reset pulses of the legs that each command turns off, delay after the command."""
+    moments = [300e-9 + 50e-9 * index for index in range(len(PATTERN))]
+    for level in model.LEVELS:
+        chain[f"rst_{level}"] = square(chain["time"], [when + delay for when, step in zip(moments, PATTERN)
+                                                        if step != level], 3e-9, VMID)
+    return chain
+
+
+def test_break_before_make_is_the_set_after_the_last_reset():
+    chain = with_resets(chain_record(), 1e-9)
+    breaks = model.break_times(chain, model.chain_steps(chain))
+    assert len(breaks) == len(PATTERN)
+    assert breaks == pytest.approx([SET_DELAY - 1e-9] * len(PATTERN), abs=STEP)
+
+
+def test_break_before_make_takes_the_later_of_two_resets():
+    chain = with_resets(chain_record(), 1e-9)
+    # the up leg's reset at the first mid command comes 2 ns later than the down leg's
+    chain["rst_up"][(chain["time"] >= 351e-9) & (chain["time"] < 354e-9)] = 0.0
+    chain["rst_up"][(chain["time"] >= 353e-9) & (chain["time"] < 356e-9)] = VMID
+    breaks = model.break_times(chain, model.chain_steps(chain))
+    assert breaks[1] == pytest.approx(SET_DELAY - 3e-9, abs=STEP)
+    assert breaks[0] == pytest.approx(SET_DELAY - 1e-9, abs=STEP)
+
+
+def test_a_reset_after_the_set_gives_a_negative_break():
+    chain = with_resets(chain_record(), SET_DELAY + 1e-9)
+    breaks = model.break_times(chain, model.chain_steps(chain))
+    assert max(breaks) == pytest.approx(-1e-9, abs=STEP)
+
+
+def test_a_leg_never_reset_is_an_error():
+    chain = with_resets(chain_record(), 1e-9)
+    chain["rst_down"][:] = 0.0
+    with pytest.raises(WaveformError, match="no reset pulse of the down leg"):
+        model.break_times(chain, model.chain_steps(chain))
+
+
 def test_extract_tells_rise_from_fall():
     values = model.extract(chain_record(), stage_record(), LOAD, 15e-12, STEP)
     assert values["tau_mid_up"] > 1.5 * values["tau_up_mid"]
