@@ -3,19 +3,19 @@
 
 * rising edge taps of the other legs
 * tap stages 0.42/1 n, 0.84/1 p: about 0.3 ns each with a centred threshold
-* the two middle stages at l=2 widen each trigger to about 1.5 ns, so the request latch always regenerates
+* no stage longer: at l=2 the middle stages emptied their channels into the light tap nodes, 0.65 V above vmid
 xothera1n other_a1 other_a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xothera1p other_a1 other_a vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xothera2n other_a2 other_a1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xothera2p other_a2 other_a1 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xothera3n other_a3 other_a2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xothera3p other_a3 other_a2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xothera2n other_a2 other_a1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xothera2p other_a2 other_a1 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xothera3n other_a3 other_a2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xothera3p other_a3 other_a2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xotherb1n other_b1 other_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xotherb1p other_b1 other_b vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xotherb2n other_b2 other_b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xotherb2p other_b2 other_b1 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xotherb3n other_b3 other_b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xotherb3p other_b3 other_b2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xotherb2n other_b2 other_b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xotherb2p other_b2 other_b1 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xotherb3n other_b3 other_b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xotherb3p other_b3 other_b2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * reset trigger, active low
 * logic gates at minimum size, 0.42/0.5: they drive one latch input
@@ -49,15 +49,14 @@ xsettap1p set_tap1 brk vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24
 
 * both edges of the delayed command
 * same tap stages as the other legs
-xsettap2n set_tap2 set_tap1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsettap2p set_tap2 set_tap1 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsettap3n set_tap3 set_tap2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsettap3p set_tap3 set_tap2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsettap2n set_tap2 set_tap1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsettap2p set_tap2 set_tap1 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsettap3n set_tap3 set_tap2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsettap3p set_tap3 set_tap2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsettap4n set_tap4 set_tap3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsettap4p set_tap4 set_tap3 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* l=2 gives the falling trigger the width of the rising one
-xsettap5n set_tap5 set_tap4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsettap5p set_tap5 set_tap4 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsettap5n set_tap5 set_tap4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsettap5p set_tap5 set_tap4 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * minimum nand
 xstrign1 strig_b set_tap1 strig_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstrign2 strig_s set_tap4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
