@@ -2,7 +2,13 @@
 
 At fast, the soa bench puts 5.68 V from gate to source on the own-reset NAND of the mid one-shot during the burst. Its gate is set_tap5, the output of a tap inverter with 2 um channels. As that inverter's input rises, its own gate-drain capacitance lifts the lightly loaded output above VMID before the inverter switches, and the PMOS drain junction clamps it about 0.7 V above VMID. The older one-shot showed the same on its other-leg taps (5.64 V).
 
-A load large enough to hold the bump under 0.5 V (about 30 fF a node) would slow each tap by several nanoseconds and move the break-before-make delay, so it is not a fix. The taps need their delay from something other than long channels. The row stays open until then.
+A load large enough to hold the bump under 0.5 V (about 30 fF a node) would slow each tap by several nanoseconds and move the break-before-make delay, so it is not a fix. The taps need their delay from something other than long channels.
+
+## Fix
+
+Every tap stage is now 0.42/1 NMOS and 0.84/1 PMOS, the size of the first stage, so no tap has a 2 um channel. The triggers are narrower, and the runt bench still ends every case at the last full command at fast (overlap 0.093 pC, extracted leg). In the soa bench at fast (extracted leg) the worst tap node now puts 5.38 V on the gate it drives (xrtrigbn2 of the down one-shot, 5.64 V before), and at ff, 0 C with VHI 10 V it puts 5.38 V.
+
+The rows are still not met. The worst device is now the reset timer's inverter (xrtimer2n of the down one-shot), 5.637 V gate to source and 5.629 V gate to drain at fast, and 5.632 V and 5.624 V at ff, 0 C. Its gate is the timer node, which the 0.42/4 restore PMOS lifts above VMID as the request latch sets. Shorter restores let the set pulse fire again (note on the short timer restore).
 
 ## Attempts
 

@@ -4,11 +4,13 @@ At ff, 0 C and VHI 10 V, the cross-coupled PMOS of the translators saw 5.68 V fr
 
 Fix: each input NMOS is driven by its own 1.8 V inverter whose pull-down is 0.42/1, so its gate falls slowly and rises promptly. The NMOS that turns on always acts before the other turns off, and the node is held by the cross-coupled PMOS while its own input NMOS lets go. The output driver was also halved (1/0.5 PMOS, 0.5/0.5 NMOS), which slows the command edges into the one-shots to about 0.5 ns and lowers the kick that those edges give the first tap stage.
 
-| case, command-chain testbench, gear integration | worst translator gate stress |
-|---|---|
-| tt, before | 5.38 V |
-| tt, after | 5.01 V |
-| ff, 0 C, VHI 10 V, before | 5.68 V |
+| run | worst translator device, before | after |
+|---|---|---|
+| command-chain testbench, tt (gear integration) | 5.38 V | 5.01 V |
+| soa bench, fast, extracted leg | 5.60 V | 5.33 V |
+| soa bench, ff, 0 C, VHI 10 V, extracted leg | 5.67 V | 5.34 V |
+
+The worst case after the fix is gate to drain on a cross-coupled PMOS, with latch_b about 0.34 V above VMID as the released input NMOS lets go of it.
 
 ## Attempts not kept
 
