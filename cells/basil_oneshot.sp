@@ -41,8 +41,8 @@ xbreakstarve brk_s vmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12
 xbreakp brk cmd vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * every reset pulse restarts the delay, so a leg reset by a runt while its command stands is set again afterwards
 xbreakrearm brk rgrant_b vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2.4 x 2.4 um, about 13 fF with the next gate: 3 ns at 13 uA
-xbreakcap brk vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+* 2.6 x 2.6 um, about 15 fF with the next gate: 3.4 ns at 13 uA
+xbreakcap brk vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * tap stage size, kept short: a long gate here couples its channel charge into set_tap1 and overstresses the next gate
 xsettap1n set_tap1 brk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsettap1p set_tap1 brk vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -105,11 +105,13 @@ xrstp rst rgrant_b vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 a
 
 * set width timer
 * the restore waits for the request latch to clear, and at l=4 it holds done for about 2 ns more,
-* so a done pulse can never leave the request latch half cleared
+* so a done pulse can never leave the request latch half cleared; a short switch keeps most of the
+* long device's channel charge off the timer node when it turns off
 * same starved stage as the break-before-make delay
 xstimern stimer set stimer_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xstimerstarve stimer_s vmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xstimerp stimer sreq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstimerp stimer sreq stimer_r vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstimerslow stimer_r sreq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2.3 x 2.3 um, about 12 fF with the next gate: 3 ns of pulse at tt
 xstimercap stimer vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 * tap stage size
@@ -124,7 +126,8 @@ xsdonep sdone_b stimer2 vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0
 * same starved stage as the break-before-make delay
 xrtimern rtimer rst rtimer_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrtimerstarve rtimer_s vmid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrtimerp rtimer rreq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrtimerp rtimer rreq rtimer_r vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrtimerslow rtimer_r rreq vmid vmid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2.3 x 2.3 um, about 12 fF with the next gate: 3 ns of pulse at tt
 xrtimercap rtimer vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 * tap stage size
