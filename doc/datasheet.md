@@ -143,6 +143,6 @@ These rows are not met and stand in `signoff/pending` with their best figures.
 
 A VMID collapse after release is not held through. FLOOR follows VMID down through the closed switch, so the high side sees up to VHI across its oxides for about 3.6 us until VMID returns, and the mid switch conducts up to 3.5 mA at slow_hot while VMID comes back. In a VHI sag to half, the mid switch stays on with S at VMID, where its hold from VMID has no gate drive (231 uA at tt). Three attempts at a re-hold on a falling VMID are recorded in the design notes, and none is kept.
 
-The one-shots' long-channel tap inverters are kicked above VMID by their own gate-drain capacitance as their input rises, which gives 5.68 V gate to source and 5.65 V gate to drain at fast against 5.5 V. Three attempts are recorded in the design notes, and none is kept.
+The one-shots' width timers are lifted above VMID by their 0.42/4 restore PMOS as the request latch sets, which gives 5.57 V gate to source and 5.57 V gate to drain at fast, and 5.59 V and 5.58 V at ff, 0 C with VHI 10 V, against 5.5 V (soa bench, extracted leg). The tap inverters, now at l=1, stay at 5.38 V and the translators at 5.34 V. The shorter restores that were tried let a set pulse fire again, as the design notes record.
 
 The one-shots and translators take more than their 15 pJ share of the energy budget, although the energy row is met.

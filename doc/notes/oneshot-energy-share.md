@@ -1,6 +1,6 @@
 # Command path over its energy share
 
-The translators, one-shots and sequencer buffers take 36.3 pJ a 5 MHz period at tt in the model bench's chain run, against the 15 pJ share of the energy budget. Separate supplies in the command-chain testbench split the original cells' 38.3 pJ at tt as follows.
+The translators, one-shots and sequencer buffers take 37.8 pJ a 5 MHz period at tt in the model bench's chain run (44.9 pJ at fast), against the 15 pJ share of the energy budget. Separate supplies in the command-chain testbench split the original cells' 38.3 pJ at tt as follows.
 
 | part | supply | energy a period |
 |---|---|---|

@@ -8,7 +8,7 @@ A load large enough to hold the bump under 0.5 V (about 30 fF a node) would slow
 
 Every tap stage is now 0.42/1 NMOS and 0.84/1 PMOS, the size of the first stage, so no tap has a 2 um channel. The triggers are narrower, and the runt bench still ends every case at the last full command at fast (overlap 0.093 pC, extracted leg). In the soa bench at fast (extracted leg) the worst tap node now puts 5.38 V on the gate it drives (xrtrigbn2 of the down one-shot, 5.64 V before), and at ff, 0 C with VHI 10 V it puts 5.38 V.
 
-The rows are still not met. The worst device is now the reset timer's inverter (xrtimer2n of the down one-shot), 5.637 V gate to source and 5.629 V gate to drain at fast, and 5.632 V and 5.624 V at ff, 0 C. Its gate is the timer node, which the 0.42/4 restore PMOS lifts above VMID as the request latch sets. Shorter restores let the set pulse fire again (note on the short timer restore).
+The rows are still not met. The worst device is now the reset timer's inverter (xrtimer2n of the down one-shot), 5.637 V gate to source and 5.629 V gate to drain at fast with the original timer, and 5.573 V and 5.566 V (5.591 V and 5.583 V at ff, 0 C) once the timer's 0.42/4 restore PMOS was placed behind a short switch. Its gate is the timer node, which the restore lifts above VMID as the request latch sets (note on the short timer restore).
 
 ## Attempts
 
