@@ -32,6 +32,18 @@ The figures below come from one `make crossings` run on merge 026ac2f, with the 
 
 The energy row is set at typical, so the two figures near 110 pJ, at VHI 10.0 V, are printed for reference. The slowest edge, 15.55 ns in tx and 15.73 ns for the leg alone, is at slow_passives_low, as it is at slow_hot among the signed-off corners.
 
+## Stress crossings
+
+Three further corners hold the command path's stress cases: fast with VMID 2.5 % of VHI below and above VHI/2 (fast_vmid_low at VMID 4.75 V, fast_vmid_high at 5.25 V, both VHI 10 V), and ff at 0 C with VHI 10 V (fast_cold). `make crossings` runs the soa bench alone there. The figures below come from one such run with the high-side leg extracted, on the cells with l=1 tap stages and the original 0.42/4 timer restore; the timer restore was then placed behind a short switch, which lowered the worst figure at fast from 5.637 V to 5.573 V.
+
+| crossing | worst gate stress | device |
+|---|---|---|
+| fast_vmid_low | 5.51 V | a PMOS of the high-side leg (x7), VHI − VMID being 5.25 V |
+| fast_vmid_high | 5.92 V | reset-timer inverter of the down one-shot |
+| fast_cold | 5.63 V | reset-timer inverter of the down one-shot |
+
+At fast_vmid_high every node of the VMID domain already sits 5.25 V from ground, so any bump above VMID fails the rating there: the one-shots' tap NANDs read 5.63 V, the mid switch's hold 5.69 V and the pull-down's latch 5.58 V. No row judges these corners.
+
 ## Not run at the crossings
 
-The power-up, start-up, wake, brownout, runt and soa benches were not run at the crossings. They take minutes to tens of minutes a corner, and `make crossings` runs only each block's shortest bench.
+The power-up, start-up, wake, brownout and runt benches were not run at the crossings, nor the soa bench at the first four. They take minutes to tens of minutes a corner, and `make crossings` runs only each block's shortest bench.
