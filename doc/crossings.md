@@ -34,15 +34,15 @@ The energy row is set at typical, so the two figures near 110 pJ, at VHI 10.0 V,
 
 ## Stress crossings
 
-Three further corners hold the command path's stress cases: fast with VMID 2.5 % of VHI below and above VHI/2 (fast_vmid_low at VMID 4.75 V, fast_vmid_high at 5.25 V, both VHI 10 V), and ff at 0 C with VHI 10 V (fast_cold). `make crossings` runs the soa bench alone there. The figures below come from one such run with the high-side leg extracted, on the cells with l=1 tap stages and the original 0.42/4 timer restore; the timer restore was then placed behind a short switch, which lowered the worst figure at fast from 5.637 V to 5.573 V.
+Three further corners hold the command path's stress cases: fast with VMID 2.5 % of VHI below and above VHI/2 (fast_vmid_low at VMID 4.75 V, fast_vmid_high at 5.25 V, both VHI 10 V), and ff at 0 C with VHI 10 V (fast_cold). `make crossings` runs the soa bench alone there. The figures below come from runs of the soa bench with the high-side leg extracted. fast_vmid_low and fast_vmid_high were run on the present cells, and fast_cold on the cells before the timer restore was placed behind its switch; the soa bench's own run at fast, 0 C on the present cells reads 5.59 V on the same inverter.
 
 | crossing | worst gate stress | device |
 |---|---|---|
-| fast_vmid_low | 5.51 V | a PMOS of the high-side leg (x7), VHI − VMID being 5.25 V |
-| fast_vmid_high | 5.92 V | reset-timer inverter of the down one-shot |
+| fast_vmid_low | 5.51 V | a PMOS of the high-side leg (x7), with VHI − VMID at 5.25 V |
+| fast_vmid_high | 5.84 V | reset-timer inverter of the up one-shot |
 | fast_cold | 5.63 V | reset-timer inverter of the down one-shot |
 
-At fast_vmid_high every node of the VMID domain already sits 5.25 V from ground, so any bump above VMID fails the rating there: the one-shots' tap NANDs read 5.63 V, the mid switch's hold 5.69 V and the pull-down's latch 5.58 V. No row judges these corners.
+At fast_vmid_high every node of the VMID domain already sits 5.25 V from ground, so any bump above VMID fails the rating there: on the cells before the timer change, the one-shots' tap NANDs read 5.63 V, the mid switch's hold 5.69 V and the pull-down's latch 5.58 V. No row judges these corners.
 
 ## Not run at the crossings
 
