@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it, each hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. They worked by reading and hand calculation, and nothing was simulated at that stage. A second reading of the plan against the specification added DR-12 to DR-15, and the measured first cut and a reading of the changed clamp plan added DR-16 to DR-22. Each finding below is fixed in the design or listed as open, and names the bench, figure or test that covers it.
+The plan was read before any design work by reviewers who had no part in it, each hunting one kind of failure: ordinary operation, limits and mode changes, and the budgets. They worked by reading and hand calculation, and nothing was simulated at that stage. A second reading of the plan against the specification added DR-12 to DR-15, the measured first cut and a reading of the changed clamp plan added DR-16 to DR-22, and runs of the whole specification on a slower machine and at corners outside its table, with a reading of the plan for the command path, the VMID collapse, the bipolar mode and the verification cost, added DR-23 to DR-32. Each finding below is fixed in the design or listed as open, and names the bench, figure or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,53 @@ The plan was read before any design work by reviewers who had no part in it, eac
      - moderate
      - The window carries only the FLOOR stack's current and a tail tied to the stack, both cut by the release; the detectors draw current only while a rail crosses its threshold.
      - window, stack_ua and detect_na, apart
+   * - DR-23
+     - The brownout bench ran twelve cases in one ngspice run with an 8-minute time-out; on a machine 2.4 times slower per core it never finished, two met rows gave no value, and CI failed after 3878 s, with the runs summing 203 core-minutes on the developers' machine.
+     - serious
+     - Each brownout case is its own run, chosen by the parameter event. The power-up runs its 1 ms orders at a 2 us step, the wake bench at 5 us, the tx, soa, runt, rx, model and leg benches start their windows sooner or use longer steps, and the window bench reaches the 1 ms slope quickly; each figure was compared before and after. Every bench has a time-out of at least three times its run, the configurations run one after another, and CI prints the summed and the longest run.
+     - `.ci/run`, the run-time line; the note on CI time
+   * - DR-24
+     - At ff 0 C with VHI 10 V the mid translator's cross-coupled PMOS saw 5.67 V gate to source, and at fast the one-shots' nodes reached 5.68 V, above the 5.5 V rating, because long-channel devices emptied their channel charge into light nodes.
+     - serious
+     - Partly fixed. The translator drives each input NMOS make-before-break from its own 1.8 V driver, so its latch node is no longer kicked below ground (5.34 V at ff 0 C). The one-shot taps are at l = 1 and each timer's long restore PMOS sits behind a short switch (5.57 V at fast, on the reset-timer inverter). The fast corner with VMID 2.5 % of VHI below and above VHI/2 is a corner of the crossings run.
+     - soa, vgs_v and vgd_v at fast and at fast with temp 0 (listed as pending); crossings of the soa bench
+   * - DR-25
+     - The translators, one-shots and sequencer buffers take 38.7 pJ of a 92.6 pJ period against their 15 pJ share.
+     - moderate
+     - Open. Shorter taps gave 37.8 pJ; the one-shots take about 33 pJ of it, and the share needs their timing on VDD with 01v8 devices, started by the release.
+     - model, chain_energy_pj (item oneshot-energy); stretch row energy_stretch
+   * - DR-26
+     - The sequencer's receive current is 88.2 uA at fast, against the 15 to 20 uA estimate and the pulser's own 0.2 uA, so the logic sets the listening current.
+     - moderate
+     - Open. A prescaled or ripple hold counter, so that only its first stage runs at 100 MHz.
+     - flow, the receive-current figure
+   * - DR-27
+     - A 22 pF in parallel with 50 kOhm element takes 23.2 ns at slow_hot.
+     - moderate
+     - None needed: the specification's load is met at 15.5 ns, and a larger element is outside its table.
+     - tx at slow_hot, edge_ns (margin tracked)
+   * - DR-28
+     - A one-shot formed on VDD fires while the clamp still holds the translators, so the held mid command never reaches the mid latch as an edge after power-up.
+     - serious
+     - The one-shots stay in the VMID domain after the translators, so the release itself presents the held mid command as a rising edge.
+     - powerup and startup, settle_us and state_ok
+   * - DR-29
+     - A held copy of FLOOR drifts 0.5 V in 50 ms, and a trip set from the copy misses a collapse that starts with VMID at the low edge of its range.
+     - serious
+     - The brownout bench adds the VMID drop and sag with VMID 5 % below VHI/2, and a 20 us hold at the bottom. A held copy with a native trip was tried as the fourth re-hold attempt: sampled from the window's lower tap it avoided the false re-hold, but lagged after power-up and overstressed its own switch, so it is not kept.
+     - brownout, events 13 to 18; the note on the held copy of FLOOR
+   * - DR-30
+     - 100 core-minutes at the developers' speed is 120 minutes on 2 cores 2.4 times slower, with no margin for the build, the flow, DRC, LVS, the bipolar bench and the drawn blocks.
+     - serious
+     - The summed figure that CI prints counts every run folder, the faults and the drawn leg's configuration included.
+     - `.ci/run`, the run-time line; signoff/pending while over
+   * - DR-31
+     - The soa survey read only transmit and the power-up orders, so the low side's stress through a brownout (7.5 V on the pull-down cascode with VMID sagged under OUT at VHI) was never measured.
+     - moderate
+     - The brownout bench saves every node of each case, and its figure script runs the stress survey over it.
+     - brownout, vgs_v, vgd_v and vds_v (rows brownout_gate_source_stress, brownout_gate_drain_stress, brownout_drain_source_stress)
+   * - DR-32
+     - The translator's overstress case (ff 0 C, VHI 10 V) lay on no CI corner and the delay fix does not touch the cross-coupled PMOS.
+     - moderate
+     - The translator is mended on its own (DR-24), and the case is kept as two project rows of the soa bench at fast with temp 0.
+     - soa, rows gate_source_stress_cold and gate_drain_stress_cold

@@ -46,7 +46,7 @@ At power-up the clamp holds the pull-up gate at VHI, the mid-switch gate at S, t
 
 ### Supply loss
 
-A VHI loss or sag after release holds the high side again and re-arms the window. Through a VDD loss in transmit the output keeps the level of the last command until VDD returns, and the sequencer's mid command then takes it back to VMID. A VMID collapse after release is not held through (see Exceptions).
+A VHI loss or sag after release holds the high side again and re-arms the window. Through a VDD loss in transmit the output keeps the level of the last command until VDD returns, and the sequencer's mid command then takes it back to VMID. A VMID collapse after release is not held through, and VMID must stay above VHI - 5.5 V after release (see Exceptions).
 
 ## Transmit sequencer
 
@@ -143,7 +143,9 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 
 These rows are not met and stand in `signoff/pending` with their best figures.
 
-A VMID collapse after release is not held through. FLOOR follows VMID down through the closed switch, so the high side sees up to VHI across its oxides for about 3.6 us until VMID returns, and the mid switch conducts up to 3.5 mA at slow_hot while VMID comes back. In a VHI sag to half, the mid switch stays on with S at VMID, where its hold from VMID has no gate drive (231 uA at tt). Three attempts at a re-hold on a falling VMID are recorded in the design notes, and none is kept.
+A VMID collapse after release is not held through. FLOOR follows VMID down through the closed switch, so the high side sees up to VHI across its oxides until VMID returns (3.6 us over the bench's 2 us hold, 21.9 us over its 20 us hold), and the mid switch conducts up to 3.5 mA at slow_hot while VMID comes back. In a VHI sag to half, the mid switch stays on with S at VMID, where its hold from VMID has no gate drive (231 uA at tt). Four attempts at a re-hold on a falling VMID are recorded in the design notes (a capacitor, the detectors' re-hold, and a held copy of FLOOR with a native trip), none is kept, and the two floor-stress rows carry them as out of reach.
+
+The pulser therefore has an operating condition on VMID after release: VMID must not fall below VHI - 5.5 V (3.5 V at VHI 9.0 V, 4.5 V at VHI 10 V). In every drop and sag of the brownout bench, VHI - FLOOR reached VHI less the lowest VMID, so the high side stays within its rating above that depth whatever the rate of fall; falls faster than the bench's 1 us were not run. A deeper sag or a collapse is outside the operating conditions.
 
 The one-shots' width timers are lifted above VMID by their 0.42/4 restore PMOS as the request latch sets, which gives 5.57 V gate to source and 5.57 V gate to drain at fast, and 5.59 V and 5.58 V at ff, 0 C with VHI 10 V, against 5.5 V (soa bench, extracted leg). The tap inverters, now at l=1, stay at 5.38 V and the translators at 5.34 V. The shorter restores that were tried let a set pulse fire again, as the design notes record.
 
