@@ -78,48 +78,55 @@ A zero quarter_ticks or pulse_count skips the burst, and a zero wait_ticks or re
 
 ## Results
 
-Figures are tagged by the netlist that produced them: "extracted leg" is the whole pulser with the high-side leg extracted from its drawing and every other block from its schematic, "extracted" is the drawn leg alone, "schematic" is a block alone from its schematic, "model" is the real-number model with parameters from that corner's block runs, and "logic" and "flow" are the sequencer's RTL and its routed netlist. Every circuit figure comes from `signoff run` as CI (`.ci/run`) ran it on commit b74098c in 1658 s on 8 cores. The leg's own configuration ends SIGNOFF PASS, and the whole pulser ends SIGNOFF OPEN with every miss listed in `signoff/pending`.
+Figures are tagged by the netlist that produced them: "extracted leg" is the whole pulser with the high-side leg extracted from its drawing and every other block from its schematic, "extracted" is the drawn leg alone, "schematic" is a block alone from its schematic, "model" is the real-number model with parameters from that corner's block runs, and "logic" and "flow" are the sequencer's RTL and its routed netlist. Every circuit figure comes from `signoff run` as CI (`.ci/run`) ran it on commit 37d164e in 1399 s on 8 cores. The leg's own configuration ends SIGNOFF PASS, and the whole pulser ends SIGNOFF OPEN with every miss listed in `signoff/pending`.
 
-| row | limit | worst figure | bench and corner | netlist | status |
+| row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
-| edge, 10-90 % between adjacent levels | 20 ns at most | 15.52 ns (12.94 ns at tt) | tx, slow_hot | extracted leg | met |
+| edge, 10-90 % between adjacent levels | 20 ns at most | 15.51 ns (12.94 ns at tt) | tx, slow_hot | extracted leg | met |
 | edge of the leg alone, VMID to VHI | 20 ns at most | 15.73 ns (12.99 ns at tt) | leg, slow_hot | extracted | met |
 | swing at VHI 9.0 V | 8.6 V at least | 8.83 V | tx, slow_hot | extracted leg | met |
-| energy per 5 MHz period, load excluded | 150 pJ at most | 92.6 pJ | tx, tt | extracted leg | met |
+| energy per 5 MHz period, load excluded | 150 pJ at most | 91.2 pJ | tx, tt | extracted leg | met |
+| energy per period at half the budget (stretch) | 75 pJ at most | 91.2 pJ | tx, tt | extracted leg | missed, printed |
 | function at typical and at every corner | 1 | 1 | tx | extracted leg | met |
-| quiescent, receive, all rails | 0.5 uA at most | 0.206 uA | rx, fast | extracted leg | met |
-| quiescent at typical (stretch) | 0.05 uA at most | 0.019 uA | rx, tt | extracted leg | met |
+| quiescent, receive, all rails | 0.5 uA at most | 0.268 uA | rx, fast | extracted leg | met |
+| quiescent at typical (stretch) | 0.05 uA at most | 0.020 uA | rx, tt | extracted leg | met |
 | beside the quiescent rows: sequencer receive current, not judged | none | 88.2 uA at 1.95 V | flow, fast | flow | printed |
-| shoot-through, six orders, 1 us and 1 ms ramps | 100 uA at most | 8.6 uA | powerup, fast | extracted leg | met |
+| shoot-through, six orders, 1 us and 1 ms ramps | 100 uA at most | 8.7 uA | powerup, fast | extracted leg | met |
 | legs off before the rails are valid | 10 uA at most | 2.8 uA | powerup, fast | extracted leg | met |
 | output settled to VMID after the rails are valid | 2 us at most | 0.46 us | powerup, slow | extracted leg | met |
 | start-up state, 50 mismatch samples, six orders | 1 in every sample | 1 | startup, slow and fast | extracted leg | met |
 | clamp and latches alone, 50 samples, 1 ms ramps | 1 in every sample | 1 | wake, slow and fast | extracted leg | met |
 | clamp holds with VHI first, releases after VDD | 1 | 1 | clamp | schematic | met |
-| release window, lower and upper edge | 0.025 to 0.04 of VHI | 0.032 to 0.035 at the four corners, 0.030 to 0.035 over 50 samples at tt | window | schematic | met |
-| VDD detector threshold | 1.0 to 1.45 V | 1.23 to 1.34 V at the four corners, 1.26 to 1.33 V over 50 samples at tt | window | schematic | met |
+| release window, lower and upper edge | 0.025 to 0.04 of VHI | 0.030 to 0.035 over 50 samples at tt | window | schematic | met |
+| VDD detector threshold | 1.0 to 1.45 V | 1.26 to 1.33 V over 50 samples at tt | window | schematic | met |
 | holding current of the stacks and window | 40 uA at most | 8.4 uA | window, fast | schematic | met |
 | holding current of the detectors | 10 nA at most | 0.88 nA | window, fast | schematic | met |
 | clamp current after release | 100 nA at most | 2.6 nA | window, fast | schematic | met |
+| break before make | 2 ns at least at fast, 8 ns at most at slow | 2.43 ns at fast, 5.36 ns at slow_hot | model (chain run) | schematic | met |
 | runt overlap charge between two legs | 0.5 pC at most | 0.093 pC | runt, fast | extracted leg | met |
 | level after every runt | 1 | 1 | runt, slow and fast | extracted leg | met |
-| gate-source stress, g5v0d10v5 | 5.5 V at most | 5.68 V (5.40 V at tt) | soa, fast | extracted leg | pending |
-| gate-drain stress, g5v0d10v5 | 5.5 V at most | 5.65 V (5.38 V at tt) | soa, fast | extracted leg | pending |
-| drain-source stress, g5v0d10v5 | 10.5 V at most | 6.91 V | soa, fast | extracted leg | met |
-| brownout shoot-through | 100 uA at most | 20.1 uA | brownout, slow | extracted leg | met |
+| bipolar burst, levels and mid after it | 1 | 1 | bipolar, every corner | extracted leg | met |
+| bipolar overlap charge | 0.5 pC at most | 0.095 pC | bipolar, fast | extracted leg | met |
+| gate-source stress, g5v0d10v5 | 5.5 V at most | 5.57 V (5.24 V at tt) | soa, fast | extracted leg | pending |
+| gate-drain stress, g5v0d10v5 | 5.5 V at most | 5.57 V (5.23 V at tt) | soa, fast | extracted leg | pending |
+| gate-source and gate-drain stress at ff, 0 C, VHI 10 V | 5.5 V at most | 5.59 V and 5.58 V | soa, fast at 0 C | extracted leg | pending |
+| drain-source stress, g5v0d10v5 | 10.5 V at most | 8.39 V (bipolar burst) | soa, fast | extracted leg | met |
+| brownout shoot-through | 100 uA at most | 32.3 uA | brownout, slow | extracted leg | met |
 | brownout, last level held through a VDD loss | 1 | 1 | brownout | extracted leg | met |
-| brownout legs off | 10 uA at most | 3540 uA (289 uA at tt) | brownout, slow_hot | extracted leg | pending |
+| brownout legs off | 10 uA at most | 3543 uA (289 uA at tt) | brownout, slow_hot | extracted leg | pending |
 | brownout settle | 2 us at most | 3.05 us | brownout, fast | extracted leg | pending |
-| brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
-| brownout time with VHI - FLOOR above 5.5 V | 0 us | 3.80 us | brownout, fast | extracted leg | pending |
-| model rise time against the transistors | 15 % at most | 0.56 % (0.32 % at tt) | model, slow_hot | model against extracted leg | met |
-| sequencer testbench around the model | 0 failures | 0 of 3873 checks | sequencer, once | logic and model | met |
+| brownout VHI - FLOOR peak | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | out of reach, pending |
+| brownout time with VHI - FLOOR above 5.5 V | 0 us | 21.9 us (20 us hold) | brownout, fast | extracted leg | out of reach, pending |
+| brownout gate-source and gate-drain stress | 5.5 V at most | 10.0 V | brownout, fast | extracted leg | pending |
+| brownout drain-source stress | 10.5 V at most | 10.0 V | brownout, fast | extracted leg | met |
+| model rise time against the transistors | 15 % at most | 0.76 % (0.55 % at tt) | model, slow_hot | model against extracted leg | met |
+| sequencer testbench around the model | 0 failures | 0 | sequencer, once | logic and model | met |
 | unknown outputs after reset | 0 | 0 | reset, once | logic | met |
 | routing and DRC violations after the OpenROAD flow | 0 | 0 | flow, once | flow | met |
 | setup slack, 5 % derate | 0 ns at least | 0.00 ns at slow (a latch borrowing), 1.93 ns at fast | flow, once | flow | met |
 | hold slack, 5 % derate | 0 ns at least | 0.15 ns at fast, 0.47 ns at slow | flow, once | flow | met |
 
-Figures printed beside the rows, worst over the four corners (tt in brackets), extracted leg: lowest BST - S at a mid turn-on 4.00 V (4.28 V), peak S - VMID 0.292 V (0.286 V), peak S - OUT 0.776 V (0.763 V), crowbar charge per edge 0.096 pC (0.091 pC). The model's energy per period is within 2.6 % of the transistors' at every corner (91.8 pJ against 92.5 pJ at tt), and the command chain (translators, one-shots and the sequencer buffers) takes 9.67 pJ a command pulse at tt in the model bench's chain run. The drawn leg covers 9642 um². The setup slack at slow is the hold gate's latch borrowing 1.84 ns of the 4.73 ns that it may borrow, and the gated-clock check that the borrowed time lands on has 2.61 ns of slack (doc/flow.md).
+Figures printed beside the rows, worst over the four corners (tt in brackets), extracted leg: lowest BST - S at a mid turn-on 4.01 V (4.28 V), peak S - VMID 0.292 V (0.285 V), peak S - OUT 0.773 V (0.763 V), crowbar charge per edge 0.096 pC (0.088 pC), and the bipolar burst's full-swing rise and fall 24.0 ns and 20.8 ns at slow_hot (19.7 ns and 17.5 ns). The model's energy per period is within 2.5 % of the transistors' at every corner (91.6 pJ against 91.1 pJ at tt), and the command chain (translators, one-shots and the sequencer buffers) takes 37.8 pJ a period at tt in the model bench's chain run. The drawn leg covers 9642 um². The setup slack at slow is the hold gate's latch borrowing 1.84 ns of the 4.73 ns that it may borrow, and the gated-clock check that the borrowed time lands on has 2.61 ns of slack (doc/flow.md).
 
 ## Curves
 
