@@ -53,10 +53,4 @@ def figures(data, tolerance=0.05):
         "rise_ns": lambda: full_swings(data, parts)[0] * 1e9,
         "fall_ns": lambda: full_swings(data, parts)[1] * 1e9,
     }
-    values, errors = {}, []
-    for name, measure in measures.items():
-        try:
-            values[name] = measure()
-        except WaveformError as error:
-            errors.append(f"{name}: {error}")
-    return values, errors
+    return transmit.measure_all(measures)

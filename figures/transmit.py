@@ -176,6 +176,11 @@ def figures(data, tolerance=0.05):
         "peak_s_out_v": lambda: float(np.max(data["s"][window] - data["out"][window])),
         "crowbar_pc": lambda: crowbar(data, parts) * 1e12,
     }
+    return measure_all(measures)
+
+
+def measure_all(measures):
+    """Each named measure's value, and the reasons of those that raise."""
     values, errors = {}, []
     for name, measure in measures.items():
         try:
