@@ -24,7 +24,7 @@ A report that is missing, a count that is not printed once, a slack that is not 
 
 ## Results
 
-From CI's run of `signoff run signoff/basil.toml` on commit b74098c (flow):
+From CI's run of `signoff run signoff/basil.toml` on commit 37d164e (flow), which gave the figures of the run on commit b74098c to every printed digit:
 
 | figure | value | row |
 |---|---|---|
@@ -35,7 +35,7 @@ From CI's run of `signoff run signoff/basil.toml` on commit b74098c (flow):
 | hold_slack_fast_ns | 0.15 | hold_slack_fast, at least 0 |
 | receive_current_ua | 88.2 at fast, 1.95 V | none; printed beside the quiescent row |
 
-In that run the flow took 166 s of wall time from RTL to the final layout on two threads, beside seven simulations, and the bench 171 s in all. The final design has 922 instances in 6364 um² (608 cells and 5145 um² after synthesis), of which 85 are flip-flops and latches and 15 clock buffers.
+In the run on b74098c the flow took 166 s of wall time from RTL to the final layout on two threads, beside seven simulations, and the bench 171 s in all. The final design has 922 instances in 6364 um² (608 cells and 5145 um² after synthesis), of which 85 are flip-flops and latches and 15 clock buffers.
 
 The setup slack at slow reads 0.00 ns because its worst endpoint is the D input of the hold gate's latch, which borrows time. The path arrives at 7.24 ns, 1.84 ns after the latch opens, against 4.73 ns that it may borrow. The borrowed time is charged to the gate's AND input, whose gated-clock setup check has 2.61 ns of slack at slow. The flow's repair, which aims for 0.1 ns of slack, reports RSZ-0062 ("Unable to repair all setup violations") on the same latch input for the same reason.
 

@@ -67,16 +67,16 @@ Each edge's exponential is fitted so that the model, measured in the same way, c
 
 ## Results
 
-From CI's run of `signoff run signoff/basil.toml` on commit b74098c (model, and transistors with the high-side leg extracted). The wall time is that of the bench at the corner, beside seven other runs.
+From CI's run of `signoff run signoff/basil.toml` on commit 37d164e (model, and transistors with the high-side leg extracted). The wall time is that of the bench at the corner, beside seven other runs. The transistor runs of this bench use a 2 ns maximum step, so their rise times read up to 0.1 ns slower than the tx bench's at 0.5 ns.
 
 | corner | rise_error_pct | model_rise_ns | transistor_rise_ns | model_energy_pj | transistor_energy_pj | wall time |
 |---|---|---|---|---|---|---|
-| tt | 0.32 | 12.94 | 12.94 | 91.8 | 92.5 | 51 s |
-| slow | 0.12 | 13.30 | 13.30 | 85.1 | 84.8 | 49 s |
-| slow_hot | 0.56 | 15.52 | 15.53 | 84.2 | 86.5 | 49 s |
-| fast | 0.23 | 13.03 | 13.03 | 103.1 | 102.6 | 49 s |
+| tt | 0.55 | 12.97 | 13.04 | 91.6 | 91.1 | 30 s |
+| slow | 0.59 | 13.40 | 13.37 | 84.9 | 83.5 | 33 s |
+| slow_hot | 0.76 | 15.59 | 15.61 | 84.3 | 85.2 | 30 s |
+| fast | 0.40 | 13.10 | 13.11 | 103.7 | 101.2 | 30 s |
 
-The slowest rising edge is mid to up at every corner, and the model's down-to-mid edge is within 0.6 % of the transistors'. The model's energy per period is within 2.6 % of the transistors' at every corner.
+The slowest rising edge is mid to up at every corner. The model's energy per period is within 2.5 % of the transistors' at every corner. The chain run also gives break before make (2.43 ns at fast, 5.36 ns at slow_hot, each the shortest or longest time from the last reset pulse of a command to its own set pulse) and the command chain's energy, 37.8 pJ a period at tt and 44.9 pJ at fast.
 
 ## Planted fault
 
