@@ -132,11 +132,11 @@ Figures printed beside the rows, worst over the four corners (tt in brackets), e
 
 ![one period of the burst at tt](plots/tx_tt.png)
 
-One steady 5 MHz period at tt, extracted leg: OUT with the bootstrap node BST and the mid switch's source S above, and the three leg currents below. From the tx run of CI on commit b74098c, drawn by `make plots`.
+One steady 5 MHz period at tt, extracted leg: OUT with the bootstrap node BST and the mid switch's source S above, and the three leg currents below. From the tx run of CI on commit 8035837, drawn by `make plots`.
 
 ![power-up in each rail order at tt](plots/powerup_tt.png)
 
-Power-up in each of the six rail orders with 1 us ramps at tt, extracted leg. OUT stays at ground until the last rail is valid and then settles to VMID. From the powerup run of CI on commit b74098c, drawn by `make plots`.
+Power-up in each of the six rail orders with 1 us ramps at tt, extracted leg. OUT stays at ground until the last rail is valid and then settles to VMID. From the powerup run of CI on commit 8035837, drawn by `make plots`.
 
 ![the drawn high-side leg](plots/layout_basil_highside.png)
 
