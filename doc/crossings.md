@@ -11,16 +11,16 @@ The crossings are the corners where the specification's ranges meet in the least
 
 ## Results
 
-The figures below come from one `make crossings` run on merge 026ac2f, with the high-side leg extracted from the drawing and every other block simulated from its schematic. The clamp and window benches place the clamp alone, from its schematic. Every row that the benches judge is met at every crossing, and no case failed. The circuits and the layout are unchanged since that run. The tx bench has since moved to the KLU solver (design note on CI running past thirty minutes), and the crossings were not run again after that.
+The figures below come from one `make crossings` run on commit d991fbc, with the high-side leg extracted from the drawing and every other block simulated from its schematic. The clamp and window benches place the clamp alone, from its schematic. Every row that the benches judge is met at every crossing, and no case failed. The circuits and the layout are unchanged since that run. The tx bench has since moved to the KLU solver (design note on CI running past thirty minutes), and the crossings were not run again after that.
 
 | bench | figure | limit | slow_cold_high_supply | fast_hot_low_supply | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|
-| tx | edge_ns | 20 at most | 12.25 | 14.04 | 15.55 | 13.03 |
+| tx | edge_ns | 20 at most | 12.25 | 14.04 | 15.54 | 13.03 |
 | tx | swing_v at VHI 9.0 V | 8.6 at least | 8.87 | 8.86 | 8.83 | 8.85 |
-| tx | energy_pj | 150 at most | 110.3 | 80.8 | 80.7 | 110.1 |
+| tx | energy_pj | 150 at most | 108.8 | 79.7 | 79.3 | 109.0 |
 | tx | levels_ok | 1 | 1 | 1 | 1 | 1 |
-| tx | min_bootstrap_v | | 4.54 | 4.00 | 3.97 | 4.52 |
-| tx | crowbar_pc | | 0.093 | 0.083 | 0.085 | 0.096 |
+| tx | min_bootstrap_v | | 4.54 | 4.00 | 3.98 | 4.52 |
+| tx | crowbar_pc | | 0.096 | 0.084 | 0.084 | 0.095 |
 | leg | rise_ns | 20 at most | 12.27 | 14.17 | 15.73 | 13.13 |
 | clamp | hold_ok | 1 | 1 | 1 | 1 | 1 |
 | window | window_low, of VHI | 0.025 to 0.04 | 0.032 | 0.033 | 0.032 | 0.035 |
@@ -30,19 +30,19 @@ The figures below come from one `make crossings` run on merge 026ac2f, with the 
 | window | detect_na | 10 at most | 0.03 | 0.74 | 0.12 | 0.88 |
 | window | released_na | 100 at most | 1.44 | 2.26 | 0.84 | 2.64 |
 
-The energy row is set at typical, so the two figures near 110 pJ, at VHI 10.0 V, are printed for reference. The slowest edge, 15.55 ns in tx and 15.73 ns for the leg alone, is at slow_passives_low, as it is at slow_hot among the signed-off corners.
+The energy row is set at typical, so the two figures near 109 pJ, at VHI 10.0 V, are printed for reference. The slowest edge, 15.54 ns in tx and 15.73 ns for the leg alone, is at slow_passives_low, as it is at slow_hot among the signed-off corners.
 
 ## Stress crossings
 
-Three further corners hold the command path's stress cases: fast with VMID 2.5 % of VHI below and above VHI/2 (fast_vmid_low at VMID 4.75 V, fast_vmid_high at 5.25 V, both VHI 10 V), and ff at 0 C with VHI 10 V (fast_cold). `make crossings` runs the soa bench alone there. The figures below come from runs of the soa bench with the high-side leg extracted. fast_vmid_low and fast_vmid_high were run on the present cells, and fast_cold on the cells before the timer restore was placed behind its switch; the soa bench's own run at fast, 0 C on the present cells reads 5.59 V on the same inverter.
+Three further corners hold the command path's stress cases: fast with VMID 2.5 % of VHI below and above VHI/2 (fast_vmid_low at VMID 4.75 V, fast_vmid_high at 5.25 V, both VHI 10 V), and ff at 0 C with VHI 10 V (fast_cold). `make crossings` runs the soa bench alone there, each corner also at 0 C because the cold stress rows carry that setting. The figures below come from the same `make crossings` run on commit d991fbc, with the high-side leg extracted. No row judges these corners, and every one of them is over the 5.5 V rating.
 
-| crossing | worst gate stress | device |
-|---|---|---|
-| fast_vmid_low | 5.51 V | a PMOS of the high-side leg (x7), with VHI − VMID at 5.25 V |
-| fast_vmid_high | 5.84 V | reset-timer inverter of the up one-shot |
-| fast_cold | 5.63 V | reset-timer inverter of the down one-shot |
+| crossing | worst gate-source, gate-drain | at 0 C | device |
+|---|---|---|---|
+| fast_vmid_low | 5.53 V, 5.53 V | 5.54 V, 5.54 V | PMOS of the high-side leg (x7, x37) in the bipolar burst, with VHI - VMID at 5.25 V |
+| fast_vmid_high | 5.84 V, 5.84 V | 5.87 V, 5.86 V | reset-timer inverter of a one-shot (xrtimer2n) |
+| fast_cold | 5.59 V, 5.58 V | the same | reset-timer inverter of the down one-shot |
 
-At fast_vmid_high every node of the VMID domain already sits 5.25 V from ground, so any bump above VMID fails the rating there: on the cells before the timer change, the one-shots' tap NANDs read 5.63 V, the mid switch's hold 5.69 V and the pull-down's latch 5.58 V. No row judges these corners.
+At fast_vmid_high every node of the VMID domain already sits 5.25 V from ground, so any bump above VMID fails the rating there. At fast_vmid_low the high side carries VHI - VMID, 5.25 V, as its floor, and the pull-up leg's devices go past the rating by 0.03 to 0.04 V in the full-swing edges of the bipolar burst. The drain-source figure is at most 8.51 V.
 
 ## Not run at the crossings
 

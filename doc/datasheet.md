@@ -144,7 +144,7 @@ The drawn high-side leg (shifter, latch, clamp and pull-up pair), 9642 um², as 
 
 ## Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges (slow and cold at high supplies, fast and hot at low supplies, and poly resistors and MIM capacitors at the opposite extreme to the transistors), by `make crossings`. Every figure of tx, the leg, the clamp and the window is met there, and the slowest edge is 15.55 ns with slow transistors and low passives at 70 C. doc/crossings.md has the table. The power-up, start-up, wake, brownout, runt and soa benches were not run at the crossings.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges (slow and cold at high supplies, fast and hot at low supplies, and poly resistors and MIM capacitors at the opposite extreme to the transistors), by `make crossings` on commit d991fbc. Every figure of tx, the leg, the clamp and the window is met there, and the slowest edge is 15.54 ns with slow transistors and low passives at 70 C. The soa bench was run at fast with VMID 2.5 % of VHI below and above VHI/2 and at ff, 0 C with VHI 10 V, where the gate stress reads 5.53 to 5.87 V, over the rating at each. doc/crossings.md has the tables. The power-up, start-up, wake, brownout and runt benches were not run at the crossings.
 
 ## Exceptions
 
