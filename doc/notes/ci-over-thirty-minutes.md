@@ -33,4 +33,4 @@ Note that runs made outside signoff without its ngspice initialisation file (whi
 
 CI on a clean clone of commit 37d164e took 1399 s, and its runs summed 172.6 core-minutes, the longest 162 s (runt at fast). Start-up took 64.9 core-minutes for its 100 runs (39 s each, 29 s each when four ran at once), wake 32.0 for 100, brownout 28.9 for 72, soa 10.0, power-up 8.3, tx 5.6, runt 5.3, the faults 3.6, rx 3.3, window 2.5 for 54, flow 2.5, bipolar 2.2 and model 2.1. With eight runs at once each run is about a third slower than with four, so the same work summed 124 core-minutes at `-j 4` on the commit before the command path and the split brownout bench. The sum is over the budget, and the item stands in signoff/pending: three quarters of it is the mismatch and brownout runs, whose count the rows fix, and their per-run cost is set by the release events, where every latch and one-shot switches, not by the quiet holds.
 
-A second CI on commit 8035837, with only the time-outs and documents changed, took 1549 s and summed 194.6 core-minutes, the longest run 184 s (runt at slow): the same runs took 5 to 45 % longer than in the first. Every time-out is now at least three times the longer of the two runs of its bench (start-up 4 minutes, power-up 9, runt 10, soa 8, rx 7, bipolar and model 3).
+A second CI on commit 8035837, with only the time-outs and documents changed, took 1549 s and summed 194.6 core-minutes, the longest run 184 s (runt at slow): the same runs took 5 to 45 % longer than in the first. Every time-out is now at least three times the longer of the two runs of its bench (start-up 4 minutes, power-up 9, runt 10, soa 8, rx 7, bipolar and model 3). A third CI on commit d991fbc, with those time-outs, took 1372 s and summed 172.1 core-minutes, the longest run 168 s (power-up at slow), while `make crossings` ran beside it on two cores for its first ten minutes.
