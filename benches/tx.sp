@@ -3,21 +3,8 @@
 
 * sequencer: mid after reset, then four periods of up, mid, down, mid
 * the output has settled at mid and the bootstrap is charged about a microsecond after the ramps end
-.param burst=2.5u
-vseqmid mid_in 0 pwl(0 0 100n 0 1.1u {vdd}
-+ {burst+0n} {vdd} {burst+1n} 0 {burst+50n} 0 {burst+51n} {vdd}
-+ {burst+100n} {vdd} {burst+101n} 0 {burst+150n} 0 {burst+151n} {vdd}
-+ {burst+200n} {vdd} {burst+201n} 0 {burst+250n} 0 {burst+251n} {vdd}
-+ {burst+300n} {vdd} {burst+301n} 0 {burst+350n} 0 {burst+351n} {vdd}
-+ {burst+400n} {vdd} {burst+401n} 0 {burst+450n} 0 {burst+451n} {vdd}
-+ {burst+500n} {vdd} {burst+501n} 0 {burst+550n} 0 {burst+551n} {vdd}
-+ {burst+600n} {vdd} {burst+601n} 0 {burst+650n} 0 {burst+651n} {vdd}
-+ {burst+700n} {vdd} {burst+701n} 0 {burst+750n} 0 {burst+751n} {vdd})
-vsequp up_in 0 pulse(0 {vdd} {burst} 1n 1n 49n 200n 4)
-vseqdown down_in 0 pulse(0 {vdd} {burst+100n} 1n 1n 49n 200n 4)
-xbufup up_in up vdd 0 seq_buffer
-xbufmid mid_in mid vdd 0 seq_buffer
-xbufdown down_in down vdd 0 seq_buffer
+.param burst_start=2.5u
+.include sequencer_burst.sp
 
 
 .control
