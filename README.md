@@ -1,6 +1,6 @@
 # BASIL
 
-BASIL is a three-level transmit pulser for one CMUT element of a wearable ultrasound probe, built at transistor level on SKY130. It drives the element to ground, to a mid rail VMID or to VHI (9 to 10 V) at 5 MHz with 20 ns edges. Each output leg is held by a latch that a pulse-triggered level shifter writes, so the gates keep their states with no static current while the element listens. A power-on state clamp holds every latch in its off state until all rails are valid, so no rail order can turn on two legs at once.
+BASIL is a three-level transmit pulser for one CMUT element of a wearable ultrasound probe, built at transistor level on SKY130. It drives the element to ground, to a mid rail VMID or to VHI (9 to 10 V) at 5 MHz with 20 ns edges. Each output leg is held by a latch that a pulse-triggered level shifter writes, so the gates keep their states with no static current while the element listens. A power-on state clamp holds every latch in its off state until its detectors find every rail up, so no rail order can turn on two legs at once. The detectors fire below the rails' operating ranges, so the commands must hold mid until the rails are valid.
 
 ```
  up   ─┐                      ┌─ one-shot ─ shifter ─ high-side latch ─ pull-up pair ─┐

@@ -1,6 +1,6 @@
 # BASIL datasheet
 
-BASIL drives one CMUT element of a wearable ultrasound probe between ground, a mid rail VMID and a high rail VHI of 9 to 10 V, at 5 MHz with edges under 20 ns, on SKY130. Three one-hot commands from a 1.8 V transmit sequencer choose the level. Each command is translated to the VMID domain and turned by a current-starved one-shot into set and reset pulses. The pull-up and the mid switch are held by latches that pulse-triggered level shifters write, and the pull-down by a static latch in the VMID domain, so the gate states stay latched with leakage alone while the element listens. A power-on state clamp holds every latch in the state that turns its output device off until all three rails are valid.
+BASIL drives one CMUT element of a wearable ultrasound probe between ground, a mid rail VMID and a high rail VHI of 9 to 10 V, at 5 MHz with edges under 20 ns, on SKY130. Three one-hot commands from a 1.8 V transmit sequencer choose the level. Each command is translated to the VMID domain and turned by a current-starved one-shot into set and reset pulses. The pull-up and the mid switch are held by latches that pulse-triggered level shifters write, and the pull-down by a static latch in the VMID domain, so the gate states stay latched with leakage alone while the element listens. A power-on state clamp holds every latch in the state that turns its output device off until its detectors find all three rails up.
 
 ```
  up   ─┐                      ┌─ one-shot ─ shifter ─ high-side latch ─ pull-up pair ─┐
@@ -24,7 +24,7 @@ The IP is delivered as transistor-level SPICE subcircuits (`cells/`), a Magic sc
 | vhi_pullup | supply | VHI | source of the pull-up pair, bonded to VHI on its own run from the pad |
 | vss | supply | 0 V | pull-down source and substrate |
 
-The operating range is 0 to 70 C, and the load is a transducer model of 15 pF in parallel with 20 kΩ.
+The operating range is 0 to 70 C, and the load is a transducer model of 15 pF in parallel with 20 kΩ from out to ground (vss). With the load returned to VMID instead, the first return to mid after power-up fails, because the bootstrap is not charged until OUT has been at ground.
 
 ## Operation
 
@@ -42,7 +42,7 @@ With mid held, every latch keeps its state with no static current. The quiescent
 
 ### Power-up and release
 
-At power-up the clamp holds the pull-up gate at VHI, the mid-switch gate at S, the pull-down gate at VSS and every translator output low. Until release, FLOOR sits at VHI/2 between two stacks of three matched PMOS units, so the high side never sees more than half of VHI whatever VMID does. The release window compares VMID with taps at 7/15 and 8/15 of VHI on the middle of the stacks and steers the stacks' own current, so it allows the release only while VMID lies within about 0.033 of VHI from VHI/2. A VDD detector (about 1.3 V) and a VMID detector (about 3.5 V) must both have fired, and they draw no current except while a rail crosses its threshold. The high side releases first and closes the FLOOR switch to VMID, then the low side releases, so the mid command that the sequencer holds after reset arrives as a fresh edge and the output settles to VMID. The release cuts the stacks off, and the clamp then draws only leakage.
+At power-up the clamp holds the pull-up gate at VHI, the mid-switch gate at S, the pull-down gate at VSS and every translator output low. Until release, FLOOR sits at VHI/2 between two stacks of three matched PMOS units, so the high side never sees more than half of VHI whatever VMID does. The release window compares VMID with taps at 7/15 and 8/15 of VHI on the middle of the stacks and steers the stacks' own current, so it allows the release only while VMID lies within about 0.033 of VHI from VHI/2. A VDD detector (about 1.3 V) and a VMID detector (about 3.5 V) must both have fired, and they draw no current except while a rail crosses its threshold. The high side releases first and closes the FLOOR switch to VMID, then the low side releases, so the mid command that the sequencer holds after reset arrives as a fresh edge and the output settles to VMID. The detectors fire below the rails' operating ranges, so with slow ramps the release can come before the rails are valid, and the commands must hold mid (the sequencer in reset) until they are. The release cuts the stacks off, and the clamp then draws only leakage.
 
 ### Supply loss
 
